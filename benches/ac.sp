@@ -1,0 +1,24 @@
+corner frequency at a code applied through the pin code
+.include spice/rb_core.spice
+.include spice/rb_biquad.spice
+.include benches/supplies.spice
+.include benches/fixture.spice
+.include benches/core.spice
+.options method=gear reltol=1e-4
+
+vsp sp 0 dc 1.65 ac 0.5
+vsn sn 0 dc 1.65 ac 0.5 180
+
+.control
+ac dec 200 1k 10meg
+let h = v(outp) - v(outn)
+source benches/meas/f3db.ngs
+source benches/meas/qfit.ngs
+let f0_khz = f3db/1e3
+let f0_err_pct = (f3db/500e3 - 1)*100
+echo "fig f0_khz = $&f0_khz"
+echo "fig f0_err_pct = $&f0_err_pct"
+echo "fig q = $&q_fit"
+echo "fig dc_gain_db = $&h_dc_db"
+.endc
+.end

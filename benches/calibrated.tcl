@@ -1,0 +1,60 @@
+# measurements at the code that the whole circuit's own search reaches:
+# the search runs first, then an analog-only deck at that code through the pin code
+source [file join [file dirname [info script]] lib ngspice.tcl]
+
+proc code_params {code} {
+    set params [dict create code $code]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set params c$bit [expr {($code >> $bit) & 1}]
+    }
+    return $params
+}
+
+proc search {dir} {
+    set deck [ngspice::compose $dir search benches/search.sp {}]
+    lassign [ngspice::run_ladder $dir $deck] attempt figures
+    ngspice::require $figures {code ready t_ready_us}
+    dict set figures search_attempt $attempt
+    if {[dict get $figures ready] != 1} {
+        error "the search did not latch a code"
+    }
+    set code [expr {int([dict get $figures code])}]
+    if {$code != [dict get $figures code] || $code < 0 || $code > 63} {
+        error "searched code out of range: [dict get $figures code]"
+    }
+    return $figures
+}
+
+proc measure {dir bench code} {
+    set decks {cal ac hd3 tone job twotone noise noise}
+    if {![dict exists $decks $bench]} {
+        error "unknown bench $bench"
+    }
+    set body benches/[dict get $decks $bench].sp
+    set deck [ngspice::compose $dir $bench $body [code_params $code]]
+    return [ngspice::run $dir $deck]
+}
+
+proc main {bench} {
+    set dir $::env(SIGNOFF_DIR)
+    ngspice::spiceinit $dir
+    set found [search $dir]
+    set code [expr {int([dict get $found code])}]
+    set figures [measure $dir $bench $code]
+    set wanted {cal {f0_khz f0_err_pct q} hd3 {hd3_dbc} job {gain_low_db gain_high_db reject_db}
+        noise {out_uvrms}}
+    ngspice::require $figures [dict get $wanted $bench]
+    puts "code = $code"
+    puts "t_ready_us = [dict get $found t_ready_us]"
+    puts "search_attempt = [dict get $found search_attempt]"
+    foreach name [dict get $wanted $bench] {
+        puts "$name = [dict get $figures $name]"
+    }
+}
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {main [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,35 @@
+enable to code latched and output settled, 100 mV differential step at the en edge
+.include benches/top.spice
+.include benches/supplies.spice
+.include benches/fixture.spice
+.options method=gear reltol=1e-3 rshunt=1e10
+.csparam vhalf={vddc/2}
+
+* logic pins, 10 ns after the clock edges
+vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})
+ven en 0 pwl(0 0 1.51u 0 1.512u {vddc})
+
+* step at the en edge, 10 ns edges
+vsp sp 0 pwl(0 1.65 1.51u 1.65 1.52u 1.70)
+vsn sn 0 pwl(0 1.65 1.51u 1.65 1.52u 1.60)
+
+.control
+save v(outp) v(outn) v(ready)
+tran 5n 16u 0 20n
+let half = vhalf
+let t_ref = 1.51u
+let t_fin = 15u
+let vo = v(outp) - v(outn)
+source benches/meas/settle.ngs
+source benches/meas/latch.ngs
+let t_out_us = t_settle_us
+if t_ready_us > t_settle_us
+  let t_settle_us = t_ready_us
+end
+echo "fig t_settle_us = $&t_settle_us"
+echo "fig t_ready_us = $&t_ready_us"
+echo "fig t_out_us = $&t_out_us"
+let v_final_mv = v_final*1e3
+echo "fig v_final_mv = $&v_final_mv"
+.endc
+.end

@@ -1,0 +1,15 @@
+* bias from the bench's own supply
+vbench vbench 0 3.3
+ibias vbench ibias dc 10u
+
+* clock through its source impedance
+vclk clks 0 pulse(0 {vddc} 0.5u 2n 2n 498n 1u)
+rclk clks clk 100
+
+* signal source, 1 kohm per side
+rsp sp inp 1k
+rsn sn inn 1k
+
+* specified load
+cloadp outp 0 1p
+cloadn outn 0 1p

@@ -1,0 +1,164 @@
+namespace eval ngspice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# figures are printed by the decks as "fig NAME = VALUE"
+proc ngspice::figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^fig\s+(.*)$} [string trim $line] -> rest]} {
+            continue
+        }
+        if {![regexp {^([a-z][a-z0-9_]*)\s*=\s*(\S+)$} $rest -> name value]} {
+            error "unreadable figure line: $line"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "figure $name is not a number: $value"
+        }
+        if {[dict exists $result $name]} {
+            error "figure $name printed twice"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    return $result
+}
+
+proc ngspice::require {figures names} {
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "figure $name missing"
+        }
+    }
+}
+
+# ngspice reports most deck faults on lines that start with "Error" and still exits 0
+proc ngspice::check_log {text} {
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^(error|fatal)\M} $line] || [string match "*measure*failed*" $line]
+                || [string match "*timestep too small*" $line]} {
+            error "ngspice: $line"
+        }
+    }
+}
+
+proc ngspice::spiceinit {dir} {
+    variable root
+    set pdk $::env(PDK_ROOT)/ihp-sg13g2
+    set fd [open [file join $dir .spiceinit] w]
+    puts $fd "set num_threads=1"
+    puts $fd "set ng_nomodcheck"
+    puts $fd "set norefvalue"
+    puts $fd "set numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $fd "osdi $pdk/libs.tech/ngspice/osdi/$model.osdi"
+    }
+    puts $fd "setcs sourcepath = ( \$sourcepath $root )"
+    close $fd
+}
+
+# a deck body is a plain deck: its title line is replaced, the corner's header, the leaf
+# cells, the kit's standard cells and the given parameters go in front of the rest
+proc ngspice::compose {dir name body params} {
+    variable root
+    set fd [open [file join $root $body]]
+    set lines [split [read $fd] \n]
+    close $fd
+    set out [list "$name at $::env(SIGNOFF_CORNER)"]
+    lappend out ".include $::env(SIGNOFF_HEADER)"
+    lappend out ".include $::env(SIGNOFF_NETLIST)"
+    lappend out ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    dict for {key value} $params {
+        lappend out ".param $key=$value"
+    }
+    set deck [file join $dir $name.sp]
+    set fd [open $deck w]
+    puts $fd [join [concat $out [lrange $lines 1 end]] \n]
+    close $fd
+    return $deck
+}
+
+proc ngspice::run {dir deck} {
+    set log [file rootname $deck].log
+    set status [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' > '$log' 2>&1"} message]
+    set fd [open $log]
+    set text [read $fd]
+    close $fd
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    check_log $text
+    return [figures $text]
+}
+
+# Now and then the kit's models drive a whole-circuit transient to a NaN solution, and ngspice
+# stops with "timestep too small" (doc/failures.rst). A whole-circuit deck runs with the first
+# integration setting of this fixed list (options, maximum step); only when ngspice stops that
+# way does the same deck run again with the next. Every attempt keeps its deck and log; any other
+# fault, or the last attempt stopping too, fails the bench.
+namespace eval ngspice {
+    variable ladder {
+        {"method=gear reltol=1e-3 rshunt=1e10" 20n}
+        {"method=gear reltol=1e-4 rshunt=1e10" 20n}
+        {"method=gear reltol=1e-3 rshunt=1e10" 7n}
+    }
+}
+
+proc ngspice::stopped_early {text} {
+    return [regexp -nocase {timestep too small} $text]
+}
+
+# the deck's own .options line and the maximum step of its tran line are replaced
+proc ngspice::with_setting {text options tmax} {
+    set out [list]
+    set found_options 0
+    set found_tran 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.options\s} $line]} {
+            lappend out ".options $options"
+            incr found_options
+        } elseif {[regexp -nocase {^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> step stop start max rest]} {
+            lappend out "tran $step $stop $start $tmax$rest"
+            incr found_tran
+        } else {
+            lappend out $line
+        }
+    }
+    if {$found_options != 1 || $found_tran != 1} {
+        error "deck needs one .options line and one tran line with a maximum step"
+    }
+    return [join $out \n]
+}
+
+proc ngspice::run_ladder {dir deck} {
+    variable ladder
+    set fd [open $deck]
+    set text [read $fd]
+    close $fd
+    set stem [file rootname $deck]
+    set attempt 0
+    foreach setting $ladder {
+        lassign $setting options tmax
+        incr attempt
+        set try $stem.try$attempt.sp
+        set fd [open $try w]
+        puts $fd [with_setting $text $options $tmax]
+        close $fd
+        set log $stem.try$attempt.log
+        set status [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$try' > '$log' 2>&1"} message]
+        set fd [open $log]
+        set out [read $fd]
+        close $fd
+        if {[stopped_early $out]} {
+            puts stderr "[file tail $try]: ngspice stopped early with .options $options, maximum step $tmax"
+            continue
+        }
+        if {$status} {
+            error "ngspice failed on $try: $message"
+        }
+        check_log $out
+        return [list $attempt [figures $out]]
+    }
+    error "ngspice stopped early on [file tail $deck] with every integration setting"
+}

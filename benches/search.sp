@@ -1,0 +1,34 @@
+search of the whole circuit from an enable edge
+.include benches/top.spice
+.include benches/supplies.spice
+.include benches/fixture.spice
+.options method=gear reltol=1e-3 rshunt=1e10
+.csparam vhalf={vddc/2}
+
+* logic pins, 10 ns after the clock edges
+vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})
+ven en 0 pwl(0 0 1.51u 0 1.512u {vddc})
+
+* input at rest
+vsp sp 0 1.65
+vsn sn 0 1.65
+
+.control
+save v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 5n 12.5u 0 20n
+let last = length(time) - 1
+let half = vhalf
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  let code = code + weight*(v(code$bit)[last] gt half)
+  let weight = 2*weight
+end
+let ready = v(ready)[last] gt half
+let t_ref = 0
+source benches/meas/latch.ngs
+echo "fig code = $&code"
+echo "fig ready = $&ready"
+echo "fig t_ready_us = $&t_ready_us"
+.endc
+.end

@@ -1,0 +1,3 @@
+* supplies
+vdda vdda 0 {vdd}
+vddc vddc 0 {vddc}

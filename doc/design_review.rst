@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it and who worked concrete
+cases through it by hand. Each fault below was fixed in the plan, and the table names the test or
+run that covers it in this project. The status column says what has been run so far.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - One CMFB divider per OTA loaded node 1 with 0.15 gm and node 2 with 0.05 gm, so Q fell
+       to 0.62 and the -3 dB point to 442 kHz at tt, which the search cannot see.
+     - blocks f0
+     - One rppd divider per node, its midpoint shared by every CMFB on the node. C2/C1 is set
+       from an AC run for Q = 0.707 with the losses in place.
+     - The ``cal`` bench prints the -3 dB frequency and a fitted Q at the searched code at every
+       corner; ``biquad_ac`` prints both for rb_biquad at a fixed vtune.
+   * - 2
+     - An ADC load of up to 2 pF was 44% of C2e and not cmim, so light loads moved f0 by up to
+       66% and cap corners by 5%.
+     - blocks f0 at ff
+     - The load is specified as 1 pF per side.
+     - ``cal`` at ff_cold, ff_hot and ss_hot. The 0.9 and 1.1 pF load sweep of ``job`` has not
+       been run yet.
+   * - 3
+     - A SAR ends on the highest code below balance, so quantisation was 0 to -2.3%, and the
+       comparator budget was too loose: the sum reached 6.5 to 7.5%.
+     - blocks f0_mc
+     - C_sc half a step high, dV of 0.3 V, comparator sigma at most 1 mV, loop A sigma at most
+       0.7 mV.
+     - The ``f0_mc`` row runs ``cal`` on 12 mismatch samples and prints its spread.
+   * - 4
+     - The trial code changes on the edge that opens its window, so a slow DAC and replica
+       misread each window by 10 to 16% of its step.
+     - blocks f0 near some codes
+     - Code 32 applied at the en edge, seven decisions with steps 16, 8, 4, 3, 2, 1 after the
+       first, so each of the first four has two codes of redundancy.
+     - Logic bench with a lagging comparator model; ``make sweep-ibias`` steps ibias from 9 to
+       10 uA against the static balance code.
+   * - 5
+     - Wake was counted from the sampling edge, which comes up to 1 us after en, leaving
+       4.6 us against 5 us.
+     - margin on wake
+     - pd_n is en and rst_n combined without a clock.
+     - ``wake`` at every corner, en launched 10 ns after a rising clock edge, timed from en.
+   * - 6
+     - A recal search aborted by en after its first trial left code 32 marked valid, so the
+       next enable woke on a code 12 steps off with ready high.
+     - blocks logic_bench
+     - A search clears valid when it starts and sets it only when it latches.
+     - Logic bench case: valid code, recal, en low at R2, en high, a full search before ready.
+   * - 7
+     - The DAC span of 4:1 shrank to 3.34:1 usable under the rppd corners, and ff_cold railed at
+       code 0.
+     - margin, can block f0 at ff_cold
+     - Span 4.5:1, and a row of the project's own keeps the searched code within 2 to 61.
+     - ``cal`` prints the code; row ``cal_code`` at every corner.
+   * - 8
+     - About 2,000 PSP instances at 4 to 12 s of CPU per simulated microsecond made the whole
+       CI 8 to 35 minutes on 8 cores.
+     - loses the CI target
+     - A bench that needs the code runs the search, then measures in an analog-only run at the
+       reached code; hd3 and job analyse one 20 us period after a 3 us settle.
+     - Bench run times at tt and the whole CI time are recorded in the README.
+
+Second review
+-------------
+
+A second reading of the plan and the specification worked four more cases by hand. Each was then
+run on the shortest bench that shows it, or is listed where the part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 9
+     - A drain error of the replica's loop A reads as an input offset about 5.8 times larger,
+       since the triode current depends on (Vgs - Vth) / vtune. Two sides at 0.7 mV sigma give
+       about 1.9% of gm, 5.7% at 3 sigma, which the budget did not hold.
+     - blocks f0_mc
+     - Not built yet. Each decision should cancel the replica's offset, for example by a short
+       integration with the replica's inputs shorted and outputs crossed before the normal
+       window, and the residue and the PMOS load mismatch go into the budget.
+     - ``f0_mc`` runs 12 mismatch samples and prints the spread with the offset in place; the
+       cancellation is listed as pending.
+   * - 10
+     - Gating the logic clock in power-down froze the search sequencer, so a search cut short by
+       en resumed mid-way at the next enable and could latch a code far from balance with ready
+       high.
+     - blocks f0 after an aborted search
+     - pd_n clears the sequencer, the trial code and ready asynchronously. Only the retained
+       code and its valid flag survive power-down, and rst_n clears them.
+     - Logic bench: en dropped before every edge of a search, then a fresh search from code 32.
+   * - 11
+     - The pseudo-differential OTAs invert common mode, so the Gm2-Gm3 loop is positive for
+       common mode and can hold node 1 low and node 2 high after an overload unless the CMFB
+       loads have range.
+     - can latch the filter
+     - Six PMOS load units per side give 0 to 24 uA against 16 uA nominal. cmfb_pm is taken in
+       the complete biquad with all three CMFB loops of node 1 in place.
+     - ``cmfb`` in rb_biquad, and ``cmlatch`` (row ``cm_recovery``, at most 5 us) starting from
+       node 1 at 20 mV and node 2 at vdda less 20 mV, at vtune 140 mV.
+   * - 12
+     - recal had no defined sampling. A pulse during power-down was lost, so a code set cold was
+       reused hot, and a level reading would search again after every latch.
+     - blocks f0 after a temperature change
+     - recal is taken on rising edges of the gated clock. Its edge register is cleared in
+       power-down, so recal high at R0 counts as one request. One search runs per request, and
+       recal is ignored while ovr is high. The port table states that recal must be high at R0
+       after a temperature change.
+     - Logic bench: recal at the first edge after sleep, recal held high, recal while enabled,
+       recal during a search, recal under ovr.

@@ -1,0 +1,55 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and its fix. Figures are from the
+schematic netlists at tt unless a corner is named.
+
+rb_ota: transconductance half the target
+    The first sizing of M1 gave about 6 uS per side at 140 mV of vtune. Cause: the bench printed
+    the current of one side against the differential input, so the figure read twice what the
+    device gave, and M1 was sized from it. Fix: the bench takes the differential output current
+    against the differential input, and M1 was widened to 2.8 um by 5 um (11.8 uS at 140 mV).
+
+rb_ota: common-mode loop phase margin of 14 degrees
+    The CMFB pair sensing the node's rppd divider midpoint had a pole from the 1.6 Mohm legs and
+    the pair's gate capacitance near the loop's crossover. Fix: a 150 fF cap_cmim across each
+    divider leg, so the midpoint follows the node above the divider's RC corner (63.6 degrees
+    at tt, 59.8 degrees at ss_hot and ff_hot).
+
+rb_ota: common-mode offset with a 6 uA CMFB tail
+    A larger CMFB tail, tried for more load range, left the node common mode 94 mV from vcm
+    because the pair's finite gain shared the node with three loops. Fix: back to the 4 uA tail;
+    the load range comes from six load units instead.
+
+rb_ota: initial condition lost at ss_cold
+    A bench variant that set the node voltages with .ic started from a different state at
+    ss_cold, since the operating point there failed and became a transient one. Fix: the benches
+    start from a known state by their sources, not from .ic.
+
+rb_cal: bench started without defined rst_n and en
+    The first logic bench left rst_n and en undriven for the first clock edge, so every output
+    was unknown. Fix: the bench drives both from time zero.
+
+rb_cal: unpacked-array function outputs in Icarus
+    A function returning an unpacked array compiled in Yosys (read_slang) but gave unknown
+    values in Icarus. Fix: packed vectors in the RTL.
+
+Whole circuit: "timestep too small" from a NaN solution
+    Whole-circuit transients stopped with "timestep too small" at clock edges and during start-up,
+    in most runs at tt and in 10 of 13 mismatch samples. With ngspice's debug output the solution
+    is NaN at every node, so the node that ngspice names is only the first one of the circuit.
+    Twenty toggling sg13g2_dfrbpq_1 flip-flops alone stop the same way, and so does the analog
+    core alone with the replica starting up, while chains of inverters, NAND gates and clock
+    gates run clean. No integration setting removed it: gear and trapezoidal, first order,
+    reltol 1e-3 and 1e-4, vntol, abstol, chgtol, gmin, pivrel, itl4, KLU, shorter maximum steps,
+    rshunt from 1e8 to 1e12 and none, starting without an operating point, and wire loads on the
+    clock and on every logic net each moved the stop to another time or deck. Fix, for now: the
+    whole-circuit benches run through three fixed integration settings and go to the next only
+    when ngspice stops this way, and they print the attempt that completed. The estimated wire
+    loads (1 fF on each logic net, 20 fF on the clock input) stay, since they belong in the
+    schematic anyway. The cause inside the models is not found.
+
+Search deck: latch time not found
+    One completed search printed ready high at the end but its "when ... rise=1" measure found
+    no crossing. Fix: the latch time is the first sample at or after the reference with ready
+    above half the rail, and a ready that never rises stops the run with an error.

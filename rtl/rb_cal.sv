@@ -1,0 +1,118 @@
+module rb_cal (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic       recal,
+  input  logic       ovr,
+  input  logic [5:0] code_in,
+  input  logic       cmp,
+  output logic [5:0] code,
+  output logic       ready,
+  output logic       pd_n,
+  output logic       cal_on,
+  output logic       clk_cal
+);
+
+  localparam logic [5:0] MidCode = 6'd32;
+
+  // the last decision reads cmp on this step, counted from the start edge
+  localparam logic [3:0] LastStep = 4'd9;
+
+  logic       gclk;
+  logic       recal_q;
+  logic       searching;
+  logic [3:0] step;
+  logic [5:0] trial;
+  logic [5:0] code_kept;
+  logic       valid;
+  logic       request;
+  logic       start;
+  logic       finish;
+  logic [5:0] size;
+  logic [6:0] sum_up;
+  logic [6:0] sum_down;
+  logic [5:0] next_trial;
+  logic [5:0] final_code;
+
+  assign pd_n = en & rst_n;
+  assign cal_on = searching;
+
+  // clock gates
+  sg13g2_lgcp_1 u_gate_core (.GCLK(gclk), .CLK(clk), .GATE(pd_n));
+  sg13g2_lgcp_1 u_gate_cal (.GCLK(clk_cal), .CLK(clk), .GATE(cal_on));
+
+  // search requests
+  // recal_q is cleared in power-down, so the edge detect reads the level of recal at the first
+  // edge. A request during a search restarts it from the middle code. Requests are dropped while
+  // ovr is high, and a missing valid flag starts a search as soon as ovr is low.
+  assign request = recal & ~recal_q;
+  assign start = ~ovr & (request | (~valid & ~searching));
+  assign finish = searching & (step == LastStep);
+
+  // trial code step
+  always_comb begin
+    case (step)
+      4'd3:    size = 6'd16;
+      4'd4:    size = 6'd8;
+      4'd5:    size = 6'd4;
+      4'd6:    size = 6'd3;
+      4'd7:    size = 6'd2;
+      4'd8:    size = 6'd1;
+      default: size = 6'd0;
+    endcase
+  end
+
+  assign sum_up = {1'b0, trial} + {1'b0, size};
+  assign sum_down = {1'b0, trial} - {1'b0, size};
+  assign next_trial = cmp ? (sum_up[6] ? 6'd63 : sum_up[5:0]) : (sum_down[6] ? 6'd0 : sum_down[5:0]);
+
+  // the last decision only steps down, so the code ends below balance
+  assign final_code = (cmp || trial == 6'd0) ? trial : trial - 6'd1;
+
+  // sequencer
+  always_ff @(posedge gclk or negedge pd_n) begin
+    if (!pd_n) begin
+      recal_q <= 1'b0;
+      searching <= 1'b0;
+      step <= 4'd0;
+      trial <= MidCode;
+      ready <= 1'b0;
+    end else begin
+      recal_q <= recal;
+
+      if (start) begin
+        searching <= 1'b1;
+        step <= 4'd1;
+        trial <= MidCode;
+        ready <= 1'b0;
+      end else if (finish) begin
+        searching <= 1'b0;
+        trial <= final_code;
+        ready <= 1'b1;
+      end else if (searching) begin
+        step <= step + 4'd1;
+        trial <= next_trial;
+      end else if (!ready) begin
+        // wake without a search, ready two edges after the first
+        if (step == 4'd2) ready <= 1'b1;
+        else step <= step + 4'd1;
+      end
+    end
+  end
+
+  // retained through power-down
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_kept <= 6'd0;
+      valid <= 1'b0;
+    end else if (start) begin
+      valid <= 1'b0;
+    end else if (finish) begin
+      code_kept <= final_code;
+      valid <= 1'b1;
+    end
+  end
+
+  assign code = ovr ? code_in : (valid ? code_kept : trial);
+
+endmodule
