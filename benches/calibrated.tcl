@@ -13,7 +13,7 @@ proc code_params {code} {
 proc search {dir} {
     set deck [ngspice::compose $dir search benches/search.sp {}]
     lassign [ngspice::run_ladder $dir $deck] attempt figures
-    ngspice::require $figures {code ready t_ready_us}
+    ngspice::require $figures {code ready}
     dict set figures search_attempt $attempt
     if {[dict get $figures ready] != 1} {
         error "the search did not latch a code"
@@ -32,7 +32,9 @@ proc measure {dir bench code} {
     }
     set body benches/[dict get $decks $bench].sp
     set deck [ngspice::compose $dir $bench $body [code_params $code]]
-    return [ngspice::run $dir $deck]
+    set kind [expr {$bench eq "noise" ? "noise" : "analog"}]
+    lassign [ngspice::run_ladder $dir $deck $kind] attempt figures
+    return $figures
 }
 
 proc main {bench} {
@@ -45,7 +47,6 @@ proc main {bench} {
         noise {out_uvrms}}
     ngspice::require $figures [dict get $wanted $bench]
     puts "code = $code"
-    puts "t_ready_us = [dict get $found t_ready_us]"
     puts "search_attempt = [dict get $found search_attempt]"
     foreach name [dict get $wanted $bench] {
         puts "$name = [dict get $figures $name]"

@@ -7,7 +7,7 @@ search of the whole circuit from an enable edge
 
 * logic pins, 10 ns after the clock edges
 vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})
-ven en 0 pwl(0 0 1.51u 0 1.512u {vddc})
+ven en 0 pwl(0 0 0.51u 0 0.512u {vddc})
 
 * input at rest
 vsp sp 0 1.65
@@ -15,7 +15,7 @@ vsn sn 0 1.65
 
 .control
 save v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 5n 12.5u 0 20n
+tran 5n 11.5u 0 20n
 let last = length(time) - 1
 let half = vhalf
 let code = 0
@@ -25,10 +25,10 @@ foreach bit 0 1 2 3 4 5
   let weight = 2*weight
 end
 let ready = v(ready)[last] gt half
-let t_ref = 0
+* stops the run when ready never rose
+let t_ref = 0.51u
 source benches/meas/latch.ngs
 echo "fig code = $&code"
 echo "fig ready = $&ready"
-echo "fig t_ready_us = $&t_ready_us"
 .endc
 .end

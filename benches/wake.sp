@@ -5,9 +5,9 @@ wake-up with the retained code, en launched 10 ns after a rising clock edge
 .options method=gear reltol=1e-3 rshunt=1e10
 .csparam vhalf={vddc/2}
 
-* search, 6 us of power-down, wake
+* search, 5 us of power-down, wake
 vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})
-ven en 0 pwl(0 0 1.51u 0 1.512u {vddc} 12.51u {vddc} 12.512u 0 18.51u 0 18.512u {vddc})
+ven en 0 pwl(0 0 1.51u 0 1.512u {vddc} 11.51u {vddc} 11.512u 0 16.51u 0 16.512u {vddc})
 
 * input held at 100 mV differential
 vsp sp 0 1.70
@@ -15,10 +15,10 @@ vsn sn 0 1.60
 
 .control
 save v(outp) v(outn) v(ready)
-tran 5n 24u 0 20n
+tran 5n 22u 0 20n
 let half = vhalf
-let t_ref = 18.51u
-let t_fin = 23u
+let t_ref = 16.51u
+let t_fin = 21u
 let vo = v(outp) - v(outn)
 source benches/meas/settle.ngs
 source benches/meas/latch.ngs

@@ -34,6 +34,16 @@ rb_cal: unpacked-array function outputs in Icarus
     A function returning an unpacked array compiled in Yosys (read_slang) but gave unknown
     values in Icarus. Fix: packed vectors in the RTL.
 
+rb_scres and rb_ota: vcm pulled down while filtering
+    With the search done, cal is low, so the replica is powered down and its output switches
+    hold intp and intn at vss, while rb_scres sat in its reset phase and tied the same nodes to
+    vcm. The two paths loaded the 50 kohm vcm divider during filtering, and the analog core's
+    operating point at a pin code did not converge at all. Fix: the integration node's reset
+    switches close only while rb_scres is enabled. At the same time the nodes that float in a
+    powered-down rb_ota (the four fold nodes, both amplifier tails, the CMFB tail) and in rb_bias
+    (the replica current between its mirror and its switch) got small switches to a rail. The
+    AC run of the core at code 30 then gave 511.6 kHz, Q 0.705 and -0.45 dB at tt.
+
 Whole circuit: "timestep too small" from a NaN solution
     Whole-circuit transients stopped with "timestep too small" at clock edges and during start-up,
     in most runs at tt and in 10 of 13 mismatch samples. With ngspice's debug output the solution

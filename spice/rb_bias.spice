@@ -22,6 +22,7 @@ xmp4 ib4 pbias vdda vdda sg13_hv_pmos w=4u l=2u m=5 $ 10 uA, 1:1
 * replica current, on only while calibrating
 xmp5 ib5s pbias vdda vdda sg13_hv_pmos w=4u l=2u m=5 $ 10 uA, 1:1
 xmsw5 ib5 calb ib5s vdda sg13_hv_pmos w=4u l=0.45u $ wide so it drops little of the headroom
+xmpu5 ib5s en vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ holds the node between two off devices in power-down
 * idac: the dac string current, so vtune = idac R_tap follows ibias
 xmp6 idac pbias vdda vdda sg13_hv_pmos w=4u l=2u m=5 $ 10 uA, 1:1
 

@@ -63,5 +63,14 @@ xoffgp gatep en vdda vdda sg13_hv_pmos w=0.5u l=0.5u $ small switch
 xoffgn gaten en vdda vdda sg13_hv_pmos w=0.5u l=0.5u $ small switch
 xoffop outp en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch
 xoffon outn en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch
+* every device around the fold, tail and cmfb tail nodes is off in power-down, so these are tied
+* to a rail; left floating they made the operating point fail
+xofffp1 foldp1 en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch
+xofffp2 foldp2 en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch
+xofffn1 foldn1 en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch
+xofffn2 foldn2 en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch
+xofftp tailp en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch, to vss so no path opens through the input pair
+xofftn tailn en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch, to vss so no path opens through the input pair
+xoffct cmtail en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch
 
 .ends

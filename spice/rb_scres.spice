@@ -76,12 +76,21 @@ xmwa2 ca winn intp vdda sg13_hv_pmos w=8u l=0.45u
 xmwb1 cb winp intn vss sg13_hv_nmos w=4u l=0.45u
 xmwb2 cb winn intn vdda sg13_hv_pmos w=8u l=0.45u
 
-* reset of the integration node
+* reset of the integration node, only while enabled
+* in power-down the replica holds the node at vss, and a reset to vcm would pull vcm down with it
+xmia1 rin1 rst vdda vdda sg13_hv_pmos w=1u l=0.45u
+xmia2 rin1 en vdda vdda sg13_hv_pmos w=1u l=0.45u
+xmia3 rin1 rst ria vss sg13_hv_nmos w=1u l=0.45u
+xmia4 ria en vss vss sg13_hv_nmos w=1u l=0.45u
+xmib1 rstip rin1 vdda vdda sg13_hv_pmos w=4u l=0.45u
+xmib2 rstip rin1 vss vss sg13_hv_nmos w=2u l=0.45u
+xmib3 rstin rstip vdda vdda sg13_hv_pmos w=4u l=0.45u
+xmib4 rstin rstip vss vss sg13_hv_nmos w=2u l=0.45u
 * wide so the replica current held during reset leaves under 1 mv
-xmrp1 intp rstp vcm vss sg13_hv_nmos w=10u l=0.45u
-xmrp2 intp rstn vcm vdda sg13_hv_pmos w=20u l=0.45u
-xmrn1 intn rstp vcm vss sg13_hv_nmos w=10u l=0.45u
-xmrn2 intn rstn vcm vdda sg13_hv_pmos w=20u l=0.45u
+xmrp1 intp rstip vcm vss sg13_hv_nmos w=10u l=0.45u
+xmrp2 intp rstin vcm vdda sg13_hv_pmos w=20u l=0.45u
+xmrn1 intn rstip vcm vss sg13_hv_nmos w=10u l=0.45u
+xmrn2 intn rstin vcm vdda sg13_hv_pmos w=20u l=0.45u
 
 * replica divider, 1.6 mohm per leg
 xrdp intp cms vss rppd w=0.5u l=3141u b=0

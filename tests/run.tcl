@@ -97,6 +97,10 @@ test ladder-options {each attempt sets the deck's options and maximum step} -bod
     ngspice::with_setting ".options method=gear\ntran 5n 12u 0 20n uic\n.end" "method=trap" 7n
 } -result ".options method=trap\ntran 5n 12u 0 7n uic\n.end"
 
+test ladder-no-step {an ac deck keeps its lines when no maximum step is given} -body {
+    ngspice::with_setting ".options method=gear\nac dec 200 1k 10meg\n.end" "method=trap" ""
+} -result ".options method=trap\nac dec 200 1k 10meg\n.end"
+
 test ladder-no-tran {a deck without a tran line with a maximum step fails} -body {
     ngspice::with_setting ".options method=gear\ntran 5n 12u\n.end" "method=trap" 7n
 } -returnCodes error -match glob -result {deck needs*}

@@ -93,15 +93,26 @@ proc ngspice::run {dir deck} {
 }
 
 # Now and then the kit's models drive a whole-circuit transient to a NaN solution, and ngspice
-# stops with "timestep too small" (doc/failures.rst). A whole-circuit deck runs with the first
-# integration setting of this fixed list (options, maximum step); only when ngspice stops that
-# way does the same deck run again with the next. Every attempt keeps its deck and log; any other
+# stops with "timestep too small", and the operating point of the analog core can fail the same
+# way (doc/failures.rst). A deck runs with the first integration setting of a fixed list (options,
+# and the maximum step of its tran line where one is given); only when ngspice stops that way
+# does the same deck run again with the next. Every attempt keeps its deck and log; any other
 # fault, or the last attempt stopping too, fails the bench.
 namespace eval ngspice {
-    variable ladder {
-        {"method=gear reltol=1e-3 rshunt=1e10" 20n}
-        {"method=gear reltol=1e-4 rshunt=1e10" 20n}
-        {"method=gear reltol=1e-3 rshunt=1e10" 7n}
+    variable ladders {
+        whole {
+            {"method=gear reltol=1e-4 rshunt=1e10 klu" 20n}
+            {"method=gear reltol=1e-4 rshunt=1e10" 20n}
+            {"method=gear reltol=1e-3 rshunt=1e10" 7n}
+        }
+        analog {
+            {"method=gear reltol=1e-4 rshunt=1e10" ""}
+            {"method=gear reltol=1e-4 klu" ""}
+        }
+        noise {
+            {"method=gear reltol=1e-4 rshunt=1e10" ""}
+            {"method=gear reltol=1e-4 rshunt=1e11" ""}
+        }
     }
 }
 
@@ -109,7 +120,7 @@ proc ngspice::stopped_early {text} {
     return [regexp -nocase {timestep too small} $text]
 }
 
-# the deck's own .options line and the maximum step of its tran line are replaced
+# the deck's own .options line, and the maximum step of its tran line when one is given, are replaced
 proc ngspice::with_setting {text options tmax} {
     set out [list]
     set found_options 0
@@ -118,27 +129,27 @@ proc ngspice::with_setting {text options tmax} {
         if {[regexp -nocase {^\.options\s} $line]} {
             lappend out ".options $options"
             incr found_options
-        } elseif {[regexp -nocase {^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> step stop start max rest]} {
+        } elseif {$tmax ne "" && [regexp -nocase {^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> step stop start max rest]} {
             lappend out "tran $step $stop $start $tmax$rest"
             incr found_tran
         } else {
             lappend out $line
         }
     }
-    if {$found_options != 1 || $found_tran != 1} {
-        error "deck needs one .options line and one tran line with a maximum step"
+    if {$found_options != 1 || ($tmax ne "" && $found_tran != 1)} {
+        error "deck needs one .options line, and one tran line with a maximum step"
     }
     return [join $out \n]
 }
 
-proc ngspice::run_ladder {dir deck} {
-    variable ladder
+proc ngspice::run_ladder {dir deck {kind whole}} {
+    variable ladders
     set fd [open $deck]
     set text [read $fd]
     close $fd
     set stem [file rootname $deck]
     set attempt 0
-    foreach setting $ladder {
+    foreach setting [dict get $ladders $kind] {
         lassign $setting options tmax
         incr attempt
         set try $stem.try$attempt.sp
@@ -151,7 +162,7 @@ proc ngspice::run_ladder {dir deck} {
         set out [read $fd]
         close $fd
         if {[stopped_early $out]} {
-            puts stderr "[file tail $try]: ngspice stopped early with .options $options, maximum step $tmax"
+            puts stderr "[file tail $try]: ngspice stopped early with .options $options"
             continue
         }
         if {$status} {
