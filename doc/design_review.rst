@@ -24,7 +24,8 @@ First review
      - One rppd divider per node, its midpoint shared by every CMFB on the node. C2/C1 is set
        from an AC run for Q = 0.707 with the losses in place.
      - The ``cal`` bench prints the -3 dB frequency and a fitted Q at the searched code at every
-       corner; ``biquad_ac`` prints both for rb_biquad at a fixed vtune.
+       corner; ``biquad_ac`` prints both for rb_biquad at a fixed vtune (run with ``signoff sim``
+       only, since no row uses it).
    * - 2
      - An ADC load of up to 2 pF was 44% of C2e and not cmim, so light loads moved f0 by up to
        66% and cap corners by 5%.
@@ -72,6 +73,19 @@ First review
      - A bench that needs the code runs the search, then measures in an analog-only run at the
        reached code; hd3 and job analyse one 20 us period after a 3 us settle.
      - Bench run times at tt and the whole CI time are recorded in the README.
+
+Status after the first whole run
+--------------------------------
+
+The one whole CI run of the first landing (schematic netlists) gives the following for the faults
+above. Fault 1: at tt the searched code 30 gives 511.5 kHz and Q 0.705, and rb_biquad alone gives
+499.9 kHz and Q 0.706. Fault 2: f0 is -0.41% at ff_cold and +4.17% at ss_hot; ff_hot is not
+measured, since its search stops with a NaN solution. Fault 3: the f0_mc row runs and prints 68.8%
+at 3 sigma, far outside the budget, and stays pending with fault 9. Fault 4: the logic bench passes
+with the lagging comparator; the ibias sweep is not built yet. Fault 5: wake is 2.99 us at ss_hot,
+ff_cold and ff_hot, and not measured at tt and ss_cold. Fault 6: the logic bench case passes.
+Fault 7: the code is printed at every corner that runs, and ff_cold reaches code 1, so the row
+cal_code is pending. Fault 8: the run times are in the README; the whole CI took 80 minutes.
 
 Second review
 -------------

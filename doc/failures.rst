@@ -54,8 +54,15 @@ Whole circuit: "timestep too small" from a NaN solution
     reltol 1e-3 and 1e-4, vntol, abstol, chgtol, gmin, pivrel, itl4, KLU, shorter maximum steps,
     rshunt from 1e8 to 1e12 and none, starting without an operating point, and wire loads on the
     clock and on every logic net each moved the stop to another time or deck. Fix, for now: the
-    whole-circuit benches run through three fixed integration settings and go to the next only
-    when ngspice stops this way, and they print the attempt that completed. The estimated wire
+    whole-circuit benches run through two fixed integration settings (gear at reltol 1e-4 with
+    KLU, then with Sparse) and go to the next only when ngspice stops this way, and they print
+    the attempt that completed. A third setting (reltol 1e-3, 7 ns maximum step) completed no
+    run in the CI run and was dropped. Runs that stop in both settings are not measured and
+    stand in the pending list: the searches at ss_cold and ff_hot, wake at tt and ss_cold, and
+    startup at tt, ss_cold and ff_cold. Of the settings tried, the first order and tighter
+    tolerances only moved the stop. With the floating power-down nodes fixed above, the analog
+    core alone, which had stopped in one of three mismatch samples, ran clean in all three. The
+    estimated wire
     loads (1 fF on each logic net, 20 fF on the clock input) stay, since they belong in the
     schematic anyway. The cause inside the models is not found.
 
@@ -63,3 +70,15 @@ Search deck: latch time not found
     One completed search printed ready high at the end but its "when ... rise=1" measure found
     no crossing. Fix: the latch time is the first sample at or after the reference with ready
     above half the rail, and a ready that never rises stops the run with an error.
+
+Search at ff_cold: code 1
+    At ff_cold the search ends at code 1, inside the two codes that the project's own row keeps
+    free, although f0 there is -0.41%. Cause: rppd at wcs raises every tap by about 10%, and the
+    fast, cold devices need the least vtune, so the lowest taps are used. Not fixed yet: the
+    string is to move down by a few codes, which the ss_hot search (code 53) leaves room for.
+
+Mismatch: f0 from -36% to +39%
+    The 12 samples at tt spread the searched f0 from -35.7% to +39.2%, against 2.3% without
+    mismatch. Cause, as far as read from the figures: offsets in the replica and the comparator
+    read directly as gm error, the case of the second review on the replica's own offset. Not
+    fixed yet: each decision is to cancel the replica's offset.

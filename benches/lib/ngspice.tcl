@@ -103,7 +103,6 @@ namespace eval ngspice {
         whole {
             {"method=gear reltol=1e-4 rshunt=1e10 klu" 20n}
             {"method=gear reltol=1e-4 rshunt=1e10" 20n}
-            {"method=gear reltol=1e-3 rshunt=1e10" 7n}
         }
         analog {
             {"method=gear reltol=1e-4 rshunt=1e10" ""}

@@ -59,7 +59,36 @@ whole-circuit deck simulates that netlist as transistors.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (no block is drawn yet), from the one whole CI
+run of this landing (`bash .ci/run` in a clean clone, `signoff run signoff/biquad.toml`), five
+corners and 12 mismatch samples at tt. "not measured" means that ngspice stopped with a NaN
+solution in every integration setting (see `doc/failures.rst`); those rows stand in
+`signoff/pending`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +2.30 | not measured | +4.17 | -0.41 | not measured | met where measured; pending at ss_cold and ff_hot |
+| cal_code, cal.code | 2 to 61 | 30 | not measured | 53 | 1 | not measured | pending: ff_cold reaches code 1 |
+| f0_mc, cal.f0_err_pct, 12 samples | ±6 at 3 sigma | 68.8 at 3 sigma (samples -35.7 to +39.2) | | | | | pending: the replica offset is not cancelled |
+| hd3, hd3.hd3_dbc (dBc) | -44 (stretch -50) | -72.2 | not measured | -73.1 | -68.5 | not measured | met where measured |
+| enable, enable.t_settle_us (us) | 15 | 10.61 | 11.49 | 9.99 | 10.86 | 10.91 | met |
+| wake, wake.t_settle_us (us) | 5 | not measured | not measured | 2.99 | 2.99 | 2.99 | met where measured |
+| startup, startup.t_settle_us (us) | 15 | not measured | not measured | 9.50 | not measured | 10.42 | met where measured |
+| supply, supply.idd_ua (uA) | 330 | 302.1 | | | | | met |
+| powerdown, pdown.ipd_ua (uA) | 2 | | | | | 1.85 | met (1.42 of it on vddc) |
+| dac_span, dac.span_ratio | at least 3 | 4.46 | 4.45 | 4.47 | 4.45 | 4.47 | met |
+| job_tt, job, job.reject_db (dB) | at least 20 | 23.24 | not measured | 22.94 | 23.69 | not measured | job_tt met; job pending at ss_cold and ff_hot |
+| reg_pm, reg.pm_deg | at least 45 | 71.8 | 71.6 | 73.7 | 69.4 | 71.4 | met |
+| cmfb_pm, cmfb.pm_deg | at least 45 | 63.6 | 68.3 | 59.8 | 76.9 | 59.9 | met |
+| cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.51 | 1.56 | 1.56 | 2.73 | 1.47 | met |
+| noise, noise.out_uvrms (uV), estimate from .noise | reported | 1327 | not measured | 815 | 2145 | | gates nothing |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
+| model, flow_drc, flow_setup, flow_hold | | | | | | | not built yet, pending |
+
+At tt the search lands on code 30, where the AC run of the analog core gives 511.5 kHz, Q 0.705
+and -0.45 dB of DC gain. rb_biquad alone at vtune 140 mV gives 499.9 kHz and Q 0.706 (bench
+`biquad_ac`, run once with `signoff sim` at tt; no row uses it, so `signoff run` leaves it out). The mismatch samples spread f0 far beyond the budget, which matches the second
+review's case on the replica's own offset, still open.
 
 ## Sign-off
 
@@ -76,7 +105,13 @@ Two commands on a fresh machine:
 | `make job` | the whole IP at tt: its own search, then the corner frequency at the reached code (prints `code`, `f0_khz`, `f0_err_pct`), and the enable bench (prints `t_settle_us`) |
 | `bash .ci/run` | installs what is missing, builds the logic netlist, runs the measurement tests, the logic bench, `signoff run signoff/biquad.toml` whole, and prints `signoff/pending` (the same as `make check`) |
 
-CI_TIME
+The one whole CI run of this landing took 80 minutes on 8 cores (07:59 to 09:19, `signoff run`
+alone 77 minutes), against an aim of 30 minutes. Most of it is the whole-circuit transients, at
+about 37 s of CPU per simulated microsecond with the logic as transistors, and the runs that stop
+early and run again. That run still had a third integration setting, which completed no run
+and has since been dropped, and it ended SIGNOFF FAIL because the pending list did not yet name
+the rows that it found unmeasured. The pending list now holds those rows; the verdict
+expected from the same runs is SIGNOFF OPEN, which was not run again.
 
 ## Benches
 
@@ -85,12 +120,21 @@ measures in an analog-only deck at the reached code applied through the pin code
 (`benches/calibrated.tcl`). Sources are 1 kohm per side with 10 ns edges at 1.65 V common mode,
 the clock has 2 ns edges through 100 ohm, ibias comes from the bench's own supply, and each output
 carries 1 pF. The whole-circuit decks go through `benches/whole.tcl` and the search through
-`benches/calibrated.tcl`. Both run a deck with the first of three fixed integration settings and
-move to the next only when ngspice stops with "timestep too small" (see `doc/failures.rst`); each
+`benches/calibrated.tcl`. Both run a deck with the first of two fixed integration settings (gear at
+reltol 1e-4 with KLU, then with Sparse) and move to the next only when ngspice stops with "timestep too small" (see `doc/failures.rst`); each
 prints the attempt that completed. The noise figure is an estimate from .noise at the calibrated
 code, and gates nothing.
 
-RUN_TIMES
+Run times at tt in the CI run, one ngspice thread each, eight runs at a time on 8 cores (wall
+time of the bench's folder, every attempt included):
+
+| bench | time | bench | time |
+|---|---|---|---|
+| cal (search, then AC) | 462 s | enable | 557 s |
+| hd3 (search, then one 20 us period) | 513 s | wake (stopped in every setting) | 924 s |
+| job (search, then two tones) | 553 s | startup (stopped in every setting) | 875 s |
+| noise (search, then .noise) | 558 s | supply | 564 s |
+| dac | 91 s | reg, cmfb, cmlatch | 2 to 6 s |
 
 The measurement scripts (`benches/meas/*.ngs`, `benches/lib/ngspice.tcl`) have their own tests,
 `make measure` (`tests/run.tcl`, inputs in `tests/cases/`). The logic has a self-checking bench
