@@ -1,8 +1,7 @@
-SIGNOFF ?= signoff
 CONFIG := signoff/biquad.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist test logic measure signoff check job pending sweep-ibias clean
+.PHONY: all netlist test logic measure signoff check job pending clean
 
 all: netlist
 
@@ -20,7 +19,7 @@ measure:
 test: netlist measure logic
 
 signoff: netlist
-	$(SIGNOFF) run $(CONFIG)
+	signoff run signoff/biquad.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -30,8 +29,8 @@ check: test signoff pending
 
 # the whole IP at tt: its own search, the corner frequency at the reached code, the settling time
 job: netlist
-	$(SIGNOFF) sim $(CONFIG) cal --corner tt --samples 0
-	$(SIGNOFF) sim $(CONFIG) enable --corner tt
+	signoff sim $(CONFIG) cal --corner tt --samples 0
+	signoff sim $(CONFIG) enable --corner tt
 
 clean:
 	rm -rf build

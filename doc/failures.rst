@@ -44,6 +44,13 @@ rb_scres and rb_ota: vcm pulled down while filtering
     (the replica current between its mirror and its switch) got small switches to a rail. The
     AC run of the core at code 30 then gave 511.6 kHz, Q 0.705 and -0.45 dB at tt.
 
+rb_ota: 245 uA through the powered-down replica
+    The first tie-offs for the floating nodes pulled both amplifier tails up to vdda and the
+    fold nodes down to vss. In a powered-down OTA the input PMOS then sees its gate at 0 V and
+    its source at vdda, so 245 uA flowed through the idle replica while filtering and the supply
+    current at tt read 483 uA. Fix: the tails are pulled to vss instead, which leaves the input
+    pair off (302 uA at tt).
+
 Whole circuit: "timestep too small" from a NaN solution
     Whole-circuit transients stopped with "timestep too small" at clock edges and during start-up,
     in most runs at tt and in 10 of 13 mismatch samples. With ngspice's debug output the solution
@@ -82,3 +89,10 @@ Mismatch: f0 from -36% to +39%
     mismatch. Cause, as far as read from the figures: offsets in the replica and the comparator
     read directly as gm error, the case of the second review on the replica's own offset. Not
     fixed yet: each decision is to cancel the replica's offset.
+
+Search deck: latch time printed as zero
+    With the latch time taken from the first sample above half the rail, the search deck
+    printed 0 us at tt although the enable bench, on the same logic, reads 9.99 us. The cause
+    was not found in the time left. Fix for now: the search deck no longer prints a latch time,
+    and keeps the measurement only to stop a run in which ready never rises; the enable, wake,
+    startup and supply benches print their own.

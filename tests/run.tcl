@@ -105,6 +105,14 @@ test ladder-no-tran {a deck without a tran line with a maximum step fails} -body
     ngspice::with_setting ".options method=gear\ntran 5n 12u\n.end" "method=trap" 7n
 } -returnCodes error -match glob -result {deck needs*}
 
+test ladder-error {an error that is not a stop fails on the first setting} -body {
+    file mkdir build/tests
+    file copy -force tests/cases/ladder_error.sp build/tests/ladder_error.sp
+    set result [catch {ngspice::run_ladder $root [file join $root build/tests/ladder_error.sp]} message]
+    list $result [string match "ngspice*ready never rose*" $message] \
+        [file exists build/tests/ladder_error.try1.log] [file exists build/tests/ladder_error.try2.log]
+} -result {1 1 1 0}
+
 test ladder-stopped {a log that stopped with timestep too small is seen} -body {
     list [ngspice::stopped_early "doAnalyses: TRAN:  Timestep too small; time = 2.8e-06"] \
         [ngspice::stopped_early "fig code = 30"]

@@ -79,17 +79,33 @@ proc ngspice::compose {dir name body params} {
     return $deck
 }
 
-proc ngspice::run {dir deck} {
+# runs a deck in dir and returns ngspice's exit message ("" on success) and its log
+proc ngspice::simulate {dir deck} {
     set log [file rootname $deck].log
-    set status [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' > '$log' 2>&1"} message]
+    if {[catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' > '$log' 2>&1"} message]} {
+        if {$message eq ""} {
+            set message "exit status nonzero"
+        }
+    } else {
+        set message ""
+    }
     set fd [open $log]
     set text [read $fd]
     close $fd
-    if {$status} {
+    return [list $message $text]
+}
+
+proc ngspice::judge {deck message text} {
+    if {$message ne ""} {
         error "ngspice failed on $deck: $message"
     }
     check_log $text
     return [figures $text]
+}
+
+proc ngspice::run {dir deck} {
+    lassign [simulate $dir $deck] message text
+    return [judge $deck $message $text]
 }
 
 # Now and then the kit's models drive a whole-circuit transient to a NaN solution, and ngspice
@@ -155,20 +171,12 @@ proc ngspice::run_ladder {dir deck {kind whole}} {
         set fd [open $try w]
         puts $fd [with_setting $text $options $tmax]
         close $fd
-        set log $stem.try$attempt.log
-        set status [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$try' > '$log' 2>&1"} message]
-        set fd [open $log]
-        set out [read $fd]
-        close $fd
+        lassign [simulate $dir $try] message out
         if {[stopped_early $out]} {
             puts stderr "[file tail $try]: ngspice stopped early with .options $options"
             continue
         }
-        if {$status} {
-            error "ngspice failed on $try: $message"
-        }
-        check_log $out
-        return [list $attempt [figures $out]]
+        return [list $attempt [judge $try $message $out]]
     }
     error "ngspice stopped early on [file tail $deck] with every integration setting"
 }
