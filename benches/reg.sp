@@ -22,18 +22,18 @@ cloadn outn 0 1p
 * The loop cannot be cut from outside the cell, so two shunt current injections
 * are used instead: the drain-to-gate and gate-to-drain ratios multiply to the
 * loop gain and keep every node at its own loading and dc point.
-idrain 0 xfilter.xgm2.drainp dc 0 ac 1
-igate 0 xfilter.xgm2.gatep dc 0 ac 0
+idrain 0 xfilter.xgm2.xgm.drainp dc 0 ac 1
+igate 0 xfilter.xgm2.xgm.gatep dc 0 ac 0
 
 .control
 set num_threads=1
 op
 ac dec 50 10k 2g
-let amp = v(xfilter.xgm2.gatep)/v(xfilter.xgm2.drainp)
+let amp = v(xfilter.xgm2.xgm.gatep)/v(xfilter.xgm2.xgm.drainp)
 alter idrain acmag=0
 alter igate acmag=1
 ac dec 50 10k 2g
-let fwd = v(xfilter.xgm2.drainp)/v(xfilter.xgm2.gatep)
+let fwd = v(xfilter.xgm2.xgm.drainp)/v(xfilter.xgm2.xgm.gatep)
 let loop = -ac1.amp*fwd
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
