@@ -61,3 +61,21 @@ sweep-ibias: netlist
 	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at ibias_ua=$(IBIAS_STEPS) \
 		-j 5 --out build/sweep_ibias || echo "signoff sim exited with $$?"
 	tclsh benches/sweep_ibias.tcl build/sweep_ibias tt $(IBIAS_STEPS)
+
+# the drain loop's step response at tt against its loop gain; outside CI
+.PHONY: reg-step noise-groups
+reg-step:
+	signoff sim $(CONFIG) reg --corner tt --samples 0 --at step_mv=5 --out build/reg_step
+
+# output noise at tt by device group, an estimate; outside CI
+noise-groups:
+	signoff sim $(CONFIG) noise_groups --corner tt --samples 0 --out build/noise_groups
+	cat build/noise_groups/spec/noise_groups/tt/command.log
+
+# a planted 5 mV offset in the replica's loop A, at a pin code near the tt balance; outside CI
+OFFSET_CODE := 31
+
+.PHONY: offset-residue
+offset-residue: netlist
+	signoff sim $(CONFIG) offset_residue --corner tt --samples 0 --at code=$(OFFSET_CODE) \
+		--out build/offset_residue

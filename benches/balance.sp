@@ -8,7 +8,7 @@ static comparator decision at a code applied through the pin code
 
 * analog core calibrating on the bench clock
 xdut inp inn outp outn vcm ibias code0 code1 code2 code3 code4 code5 pd_n cal_on clk
-+ cmp vdda vddc 0 rb_core
++ cmp strobe vdda vddc 0 rb_core
 vcode0 code0 0 {c0*vddc}
 vcode1 code1 0 {c1*vddc}
 vcode2 code2 0 {c2*vddc}

@@ -62,6 +62,16 @@ proc main {bench} {
     ngspice::require $figures [dict get $wanted $bench]
     puts "code = $code"
     puts "search_attempt = [dict get $found search_attempt]"
+    if {$bench in {cal cal_cells}} {
+        set search_figures {t_ready_us strobe_margin_ns strobe_delay_ns node_cm_min_v node_cm_max_v}
+        for {set decision 1} {$decision <= 8} {incr decision} {
+            lappend search_figures residue_d${decision}_mv
+        }
+        ngspice::require $found $search_figures
+        foreach name $search_figures {
+            puts "search_$name = [dict get $found $name]"
+        }
+    }
     foreach name [dict get $wanted $bench] {
         puts "$name = [dict get $figures $name]"
     }

@@ -17,7 +17,7 @@ vsn sn 0 pwl(0 1.65 1.51u 1.65 1.52u 1.60)
 .control
 * any xspice device forces trtol to 1 in the whole circuit
 set xtrtol=7
-save v(outp) v(outn) v(ready)
+save v(outp) v(outn) v(ready) v(vcm)
 tran 5n 16u 0 20n
 let half = vhalf
 let t_ref = 1.51u
@@ -34,5 +34,14 @@ echo "fig t_ready_us = $&t_ready_us"
 echo "fig t_out_us = $&t_out_us"
 let v_final_mv = v_final*1e3
 echo "fig v_final_mv = $&v_final_mv"
+
+* vcm from the first decision window to the latch
+let vx = v(vcm)
+let dv_from = t_ref + 3u
+let dv_to = t_ref + t_ready_us*1u
+let dv_fin = t_fin
+source benches/meas/deviation.ngs
+let vcm_dev_mv = dev_max*1e3
+echo "fig vcm_dev_mv = $&vcm_dev_mv"
 .endc
 .end

@@ -5,6 +5,7 @@ search of the whole circuit from an enable edge
 .include benches/fixture.spice
 .options method=gear reltol=1e-3 rshunt=1e10
 .csparam vhalf={vddc/2}
+.csparam vahalf={vdd/2}
 
 * logic pins, 10 ns after the clock edges
 vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})
@@ -18,7 +19,8 @@ vsn sn 0 1.65
 * any xspice device forces trtol to 1 in the whole circuit
 set xtrtol=7
 save v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 5n 11.5u 0 20n
+save v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.doneb) v(xdut.strobe)
+tran 5n 12u 0 20n
 let last = length(time) - 1
 let half = vhalf
 let code = 0
@@ -27,11 +29,23 @@ foreach bit 0 1 2 3 4 5
   let code = code + weight*(v(code$bit)[last] gt half)
   let weight = 2*weight
 end
-let ready = v(ready)[last] gt half
 * stops the run when ready never rose
 let t_ref = 0.51u
 source benches/meas/latch.ngs
+let ready_end = v(ready)[last] gt half
 echo "fig code = $&code"
-echo "fig ready = $&ready"
+echo "fig ready = $&ready_end"
+echo "fig t_ready_us = $&t_ready_us"
+
+* decisions at the falling edges 4 to 11 us, windows R2 to R9 after the start edge at 1.5 us
+let res = v(xdut.xcore.intp) - v(xdut.xcore.intn)
+let cm = (v(xdut.xcore.intp) + v(xdut.xcore.intn))/2
+let doneb = v(xdut.xcore.xcmp.doneb)
+let strobe = v(xdut.strobe)
+let dc_first = 4u
+let dc_period = 1u
+let dc_half_a = vahalf
+let dc_half_c = vhalf
+source benches/meas/decisions.ngs
 .endc
 .end

@@ -15,11 +15,11 @@ vsn sn 0 1.65
 * any xspice device forces trtol to 1 in the whole circuit
 set xtrtol=7
 save v(ready) i(vdda)
-tran 5n 14.5u 0 20n
+tran 5n 15.5u 0 20n
 let half = vhalf
 let t_ref = 1.51u
 source benches/meas/latch.ngs
-meas tran idd avg i(vdda) from=12.5u to=14.5u
+meas tran idd avg i(vdda) from=13.5u to=15.5u
 let idd_ua = -idd*1e6
 echo "fig idd_ua = $&idd_ua"
 echo "fig t_ready_us = $&t_ready_us"

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib ngspice.tcl]
 
 namespace eval whole {
     variable wanted {
-        enable {t_settle_us t_ready_us t_out_us v_final_mv}
+        enable {t_settle_us t_ready_us t_out_us v_final_mv vcm_dev_mv}
         wake {t_settle_us t_ready_us t_out_us v_final_mv}
         startup {t_settle_us t_ready_us t_out_us v_final_mv}
         supply {idd_ua t_ready_us}
@@ -12,9 +12,9 @@ namespace eval whole {
     }
 }
 
-# the supply window runs from 12.5 to 14.5 us and must start after the code has latched
+# the supply window runs from 13.5 to 15.5 us and must start after the code has latched
 proc whole::check {bench figures} {
-    if {$bench eq "supply" && [dict get $figures t_ready_us] > 11} {
+    if {$bench eq "supply" && [dict get $figures t_ready_us] > 11.9} {
         error "the code latched at [dict get $figures t_ready_us] us, inside the current window"
     }
 }

@@ -6,6 +6,7 @@ module rb_cal (
   input  logic       ovr,
   input  logic [5:0] code_in,
   input  logic       cmp,
+  input  logic       strobe,
   output logic [5:0] code,
   output logic       ready,
   output logic       pd_n,
@@ -15,8 +16,10 @@ module rb_cal (
 
   localparam logic [5:0] MidCode = 6'd32;
 
-  // the last decision reads cmp on this step, counted from the start edge
-  localparam logic [3:0] LastStep = 4'd9;
+  // step counts rising edges from the start edge; the strobe in step 2 loads the middle code,
+  // and the strobes in steps 3 to 10 take the eight decisions
+  localparam logic [3:0] LoadStep = 4'd2;
+  localparam logic [3:0] LastStep = 4'd10;
 
   logic       gclk;
   logic       recal_q;
@@ -58,6 +61,7 @@ module rb_cal (
       4'd6:    size = 6'd3;
       4'd7:    size = 6'd2;
       4'd8:    size = 6'd1;
+      4'd9:    size = 6'd1;
       default: size = 6'd0;
     endcase
   end
@@ -75,7 +79,6 @@ module rb_cal (
       recal_q <= 1'b0;
       searching <= 1'b0;
       step <= 4'd0;
-      trial <= MidCode;
       ready <= 1'b0;
     end else begin
       recal_q <= recal;
@@ -83,21 +86,29 @@ module rb_cal (
       if (start) begin
         searching <= 1'b1;
         step <= 4'd1;
-        trial <= MidCode;
         ready <= 1'b0;
       end else if (finish) begin
         searching <= 1'b0;
-        trial <= final_code;
         ready <= 1'b1;
       end else if (searching) begin
         step <= step + 4'd1;
-        trial <= next_trial;
       end else if (!ready) begin
         // wake without a search, ready two edges after the first
         if (step == 4'd2) ready <= 1'b1;
         else step <= step + 4'd1;
       end
     end
+  end
+
+  // decisions
+  // rb_cmp strobes a few ns after it resolves, well inside the low phase of clk, so the next
+  // trial code reaches the DAC before the replica samples its loads for the coming window. The
+  // strobe only comes while the comparator runs, and step only changes on rising edges of clk.
+  always_ff @(posedge strobe or negedge pd_n) begin
+    if (!pd_n) trial <= MidCode;
+    else if (searching && step == LoadStep) trial <= MidCode;
+    else if (searching && step == LastStep) trial <= final_code;
+    else if (searching && step > LoadStep) trial <= next_trial;
   end
 
   // retained through power-down
@@ -108,7 +119,7 @@ module rb_cal (
     end else if (start) begin
       valid <= 1'b0;
     end else if (finish) begin
-      code_kept <= final_code;
+      code_kept <= trial;
       valid <= 1'b1;
     end
   end

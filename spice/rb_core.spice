@@ -1,5 +1,5 @@
 .subckt rb_core inp inn outp outn vcm ibias code0 code1 code2 code3 code4 code5 pd_n cal_on clk_cal
-+ cmp vdda vddc vss
++ cmp strobe vdda vddc vss
 
 * logic to analog levels
 xlsb0 code0 b0 bb0 vddc vdda vss rb_ls_up
@@ -21,8 +21,9 @@ xcvt vtune vss cparasitic c=20f
 xfilt inp inn outp outn vtune vcm ib1 ib2 ib3 ib4 en vdda vss rb_biquad
 
 * replica, switched-capacitor reference and comparator
-xrep vrefp vrefn intp intn vtune cmsr vcm ib5 cal vdda vss rb_ota
-xsc intp intn cmsr vrefp vrefn vcm clkc cal vdda vss rb_scres
-xcmp intp intn clkc up up_b cal vdda vss rb_cmp
+xrep vrefp vrefn vcm intp intn vtune ib5 win winb az azb cal vdda vss rb_rep
+xsc intp intn vrefp vrefn clkc cal win winb az azb vdda vss rb_scres
+xcmp intp intn clkc az up up_b strobeb cal vdda vss rb_cmp
 xlsd up_b cmp vddc vss rb_ls_dn
+xlss strobeb strobe vddc vss rb_ls_dn
 .ends rb_core

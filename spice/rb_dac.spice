@@ -1,70 +1,70 @@
 .subckt rb_dac idac b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vtune en vdda vss
 
 * resistor string
-xrbase tap0 vss vss rppd w=2u l=50.80u b=0 $ sets tap 0 near 66 mv
-xrs1 tap1 tap0 vss rppd w=2u l=0.95u b=0
-xrs2 tap2 tap1 vss rppd w=2u l=0.98u b=0
-xrs3 tap3 tap2 vss rppd w=2u l=1.01u b=0
-xrs4 tap4 tap3 vss rppd w=2u l=1.04u b=0
-xrs5 tap5 tap4 vss rppd w=2u l=1.08u b=0
-xrs6 tap6 tap5 vss rppd w=2u l=1.11u b=0
-xrs7 tap7 tap6 vss rppd w=2u l=1.14u b=0
-xrs8 tap8 tap7 vss rppd w=2u l=1.18u b=0
-xrs9 tap9 tap8 vss rppd w=2u l=1.21u b=0
-xrs10 tap10 tap9 vss rppd w=2u l=1.25u b=0
-xrs11 tap11 tap10 vss rppd w=2u l=1.29u b=0
-xrs12 tap12 tap11 vss rppd w=2u l=1.32u b=0
-xrs13 tap13 tap12 vss rppd w=2u l=1.35u b=0
-xrs14 tap14 tap13 vss rppd w=2u l=1.40u b=0
-xrs15 tap15 tap14 vss rppd w=2u l=1.44u b=0
-xrs16 tap16 tap15 vss rppd w=2u l=1.48u b=0
-xrs17 tap17 tap16 vss rppd w=2u l=1.52u b=0
-xrs18 tap18 tap17 vss rppd w=2u l=1.56u b=0
-xrs19 tap19 tap18 vss rppd w=2u l=1.60u b=0
-xrs20 tap20 tap19 vss rppd w=2u l=1.65u b=0
-xrs21 tap21 tap20 vss rppd w=2u l=1.70u b=0
-xrs22 tap22 tap21 vss rppd w=2u l=1.75u b=0
-xrs23 tap23 tap22 vss rppd w=2u l=1.80u b=0
-xrs24 tap24 tap23 vss rppd w=2u l=1.84u b=0
-xrs25 tap25 tap24 vss rppd w=2u l=1.90u b=0
-xrs26 tap26 tap25 vss rppd w=2u l=1.94u b=0
-xrs27 tap27 tap26 vss rppd w=2u l=2.00u b=0
-xrs28 tap28 tap27 vss rppd w=2u l=2.06u b=0
-xrs29 tap29 tap28 vss rppd w=2u l=2.11u b=0
-xrs30 tap30 tap29 vss rppd w=2u l=2.17u b=0
-xrs31 tap31 tap30 vss rppd w=2u l=2.22u b=0
-xrs32 tap32 tap31 vss rppd w=2u l=2.28u b=0
-xrs33 tap33 tap32 vss rppd w=2u l=2.35u b=0
-xrs34 tap34 tap33 vss rppd w=2u l=2.41u b=0
-xrs35 tap35 tap34 vss rppd w=2u l=2.48u b=0
-xrs36 tap36 tap35 vss rppd w=2u l=2.54u b=0
-xrs37 tap37 tap36 vss rppd w=2u l=2.61u b=0
-xrs38 tap38 tap37 vss rppd w=2u l=2.68u b=0
-xrs39 tap39 tap38 vss rppd w=2u l=2.75u b=0
-xrs40 tap40 tap39 vss rppd w=2u l=2.82u b=0
-xrs41 tap41 tap40 vss rppd w=2u l=2.89u b=0
-xrs42 tap42 tap41 vss rppd w=2u l=2.97u b=0
-xrs43 tap43 tap42 vss rppd w=2u l=3.05u b=0
-xrs44 tap44 tap43 vss rppd w=2u l=3.13u b=0
-xrs45 tap45 tap44 vss rppd w=2u l=3.21u b=0
-xrs46 tap46 tap45 vss rppd w=2u l=3.29u b=0
-xrs47 tap47 tap46 vss rppd w=2u l=3.38u b=0
-xrs48 tap48 tap47 vss rppd w=2u l=3.47u b=0
-xrs49 tap49 tap48 vss rppd w=2u l=3.56u b=0
-xrs50 tap50 tap49 vss rppd w=2u l=3.64u b=0
-xrs51 tap51 tap50 vss rppd w=2u l=3.74u b=0
-xrs52 tap52 tap51 vss rppd w=2u l=3.84u b=0
-xrs53 tap53 tap52 vss rppd w=2u l=3.93u b=0
-xrs54 tap54 tap53 vss rppd w=2u l=4.04u b=0
-xrs55 tap55 tap54 vss rppd w=2u l=4.14u b=0
-xrs56 tap56 tap55 vss rppd w=2u l=4.25u b=0
-xrs57 tap57 tap56 vss rppd w=2u l=4.35u b=0
-xrs58 tap58 tap57 vss rppd w=2u l=4.47u b=0
-xrs59 tap59 tap58 vss rppd w=2u l=4.58u b=0
-xrs60 tap60 tap59 vss rppd w=2u l=4.70u b=0
-xrs61 tap61 tap60 vss rppd w=2u l=4.82u b=0
-xrs62 tap62 tap61 vss rppd w=2u l=4.94u b=0
-xrs63 idac tap62 vss rppd w=2u l=5.06u b=0
+xrbase tap0 vss vss rppd w=2u l=45.09u b=0 $ sets tap 0 near 59 mv, so ff at -40 c lands above code 2
+xrs1 tap1 tap0 vss rppd w=2u l=0.82u b=0
+xrs2 tap2 tap1 vss rppd w=2u l=0.84u b=0
+xrs3 tap3 tap2 vss rppd w=2u l=0.87u b=0
+xrs4 tap4 tap3 vss rppd w=2u l=0.90u b=0
+xrs5 tap5 tap4 vss rppd w=2u l=0.92u b=0
+xrs6 tap6 tap5 vss rppd w=2u l=0.95u b=0
+xrs7 tap7 tap6 vss rppd w=2u l=0.98u b=0
+xrs8 tap8 tap7 vss rppd w=2u l=1.01u b=0
+xrs9 tap9 tap8 vss rppd w=2u l=1.04u b=0
+xrs10 tap10 tap9 vss rppd w=2u l=1.08u b=0
+xrs11 tap11 tap10 vss rppd w=2u l=1.11u b=0
+xrs12 tap12 tap11 vss rppd w=2u l=1.14u b=0
+xrs13 tap13 tap12 vss rppd w=2u l=1.18u b=0
+xrs14 tap14 tap13 vss rppd w=2u l=1.21u b=0
+xrs15 tap15 tap14 vss rppd w=2u l=1.25u b=0
+xrs16 tap16 tap15 vss rppd w=2u l=1.29u b=0
+xrs17 tap17 tap16 vss rppd w=2u l=1.32u b=0
+xrs18 tap18 tap17 vss rppd w=2u l=1.35u b=0
+xrs19 tap19 tap18 vss rppd w=2u l=1.40u b=0
+xrs20 tap20 tap19 vss rppd w=2u l=1.44u b=0
+xrs21 tap21 tap20 vss rppd w=2u l=1.48u b=0
+xrs22 tap22 tap21 vss rppd w=2u l=1.52u b=0
+xrs23 tap23 tap22 vss rppd w=2u l=1.56u b=0
+xrs24 tap24 tap23 vss rppd w=2u l=1.60u b=0
+xrs25 tap25 tap24 vss rppd w=2u l=1.65u b=0
+xrs26 tap26 tap25 vss rppd w=2u l=1.70u b=0
+xrs27 tap27 tap26 vss rppd w=2u l=1.75u b=0
+xrs28 tap28 tap27 vss rppd w=2u l=1.80u b=0
+xrs29 tap29 tap28 vss rppd w=2u l=1.84u b=0
+xrs30 tap30 tap29 vss rppd w=2u l=1.90u b=0
+xrs31 tap31 tap30 vss rppd w=2u l=1.94u b=0
+xrs32 tap32 tap31 vss rppd w=2u l=2.00u b=0
+xrs33 tap33 tap32 vss rppd w=2u l=2.06u b=0
+xrs34 tap34 tap33 vss rppd w=2u l=2.11u b=0
+xrs35 tap35 tap34 vss rppd w=2u l=2.17u b=0
+xrs36 tap36 tap35 vss rppd w=2u l=2.22u b=0
+xrs37 tap37 tap36 vss rppd w=2u l=2.28u b=0
+xrs38 tap38 tap37 vss rppd w=2u l=2.35u b=0
+xrs39 tap39 tap38 vss rppd w=2u l=2.41u b=0
+xrs40 tap40 tap39 vss rppd w=2u l=2.48u b=0
+xrs41 tap41 tap40 vss rppd w=2u l=2.54u b=0
+xrs42 tap42 tap41 vss rppd w=2u l=2.61u b=0
+xrs43 tap43 tap42 vss rppd w=2u l=2.68u b=0
+xrs44 tap44 tap43 vss rppd w=2u l=2.75u b=0
+xrs45 tap45 tap44 vss rppd w=2u l=2.82u b=0
+xrs46 tap46 tap45 vss rppd w=2u l=2.89u b=0
+xrs47 tap47 tap46 vss rppd w=2u l=2.97u b=0
+xrs48 tap48 tap47 vss rppd w=2u l=3.05u b=0
+xrs49 tap49 tap48 vss rppd w=2u l=3.13u b=0
+xrs50 tap50 tap49 vss rppd w=2u l=3.21u b=0
+xrs51 tap51 tap50 vss rppd w=2u l=3.29u b=0
+xrs52 tap52 tap51 vss rppd w=2u l=3.38u b=0
+xrs53 tap53 tap52 vss rppd w=2u l=3.47u b=0
+xrs54 tap54 tap53 vss rppd w=2u l=3.56u b=0
+xrs55 tap55 tap54 vss rppd w=2u l=3.64u b=0
+xrs56 tap56 tap55 vss rppd w=2u l=3.74u b=0
+xrs57 tap57 tap56 vss rppd w=2u l=3.84u b=0
+xrs58 tap58 tap57 vss rppd w=2u l=3.93u b=0
+xrs59 tap59 tap58 vss rppd w=2u l=4.04u b=0
+xrs60 tap60 tap59 vss rppd w=2u l=4.14u b=0
+xrs61 tap61 tap60 vss rppd w=2u l=4.25u b=0
+xrs62 tap62 tap61 vss rppd w=2u l=4.35u b=0
+xrs63 idac tap62 vss rppd w=2u l=4.47u b=0
 
 * switch tree, lsb at the leaves
 xms0_0a n1_0 bb0 tap0 vss sg13_hv_nmos w=1u l=0.45u

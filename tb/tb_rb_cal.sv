@@ -9,6 +9,7 @@ module tb_rb_cal;
   logic       ovr = 1'b0;
   logic [5:0] code_in = 6'd0;
   logic       cmp = 1'b0;
+  logic       strobe = 1'b0;
   wire  [5:0] code;
   wire        ready;
   wire        pd_n;
@@ -20,8 +21,9 @@ module tb_rb_cal;
   always #500 clk = ~clk;
 
   // comparator model
-  // The latch resolves on the falling edge of the calibration clock. With lag set it compares
-  // the code of the previous window, as a slow vtune would.
+  // The latch resolves on the falling edge of the calibration clock, and the decision-done strobe
+  // follows 30 ns later and clears on the rising edge. With lag set it compares the code of the
+  // previous window, as a slow vtune would.
   int         target = 0;
   bit         lag = 1'b0;
   logic [5:0] seen = 6'd32;
@@ -29,7 +31,10 @@ module tb_rb_cal;
   always @(negedge clk_cal) begin
     cmp <= lag ? (int'(seen) < target) : (int'(code) < target);
     seen <= code;
+    #30 strobe = 1'b1;
   end
+
+  always @(posedge clk_cal) strobe = 1'b0;
 
   // edge monitor
   // Outputs are sampled 200 ns after each rising edge, and inputs change 300 ns after it. Edge 0
@@ -45,7 +50,7 @@ module tb_rb_cal;
   int         cal_pulses = 0;
   bit         ready_before = 1'b0;
   bit         cal_before = 1'b0;
-  logic [5:0] trace [0:63];
+  logic [5:0] trace [0:127];
 
   always @(posedge clk) begin
     #200;
@@ -59,7 +64,7 @@ module tb_rb_cal;
     end
     if (pd_n) begin
       edge_number++;
-      if (edge_number < 64) trace[edge_number] = code;
+      if (edge_number < 128) trace[edge_number] = code;
       if (ready && !ready_before) ready_at = edge_number;
       if (cal_on) cal_edges++;
       if (cal_on && !cal_before) begin
@@ -85,17 +90,17 @@ module tb_rb_cal;
   // steps down by one when the code is not below balance, so an exact comparator ends on
   // target - 1 (clamped at 0).
   function automatic int reference(input int goal, input bit slow, input int edge_index);
-    int steps [0:5] = '{16, 8, 4, 3, 2, 1};
+    int steps [0:6] = '{16, 8, 4, 3, 2, 1, 1};
     int trial = 32;
     int previous = 32;
     int seen_code;
     bit up;
 
-    for (int decision = 0; decision < edge_index - 2 && decision < 7; decision++) begin
+    for (int decision = 0; decision < edge_index - 2 && decision < 8; decision++) begin
       seen_code = slow ? previous : trial;
       up = seen_code < goal;
       previous = trial;
-      if (decision < 6) trial = up ? trial + steps[decision] : trial - steps[decision];
+      if (decision < 7) trial = up ? trial + steps[decision] : trial - steps[decision];
       else if (!up) trial = trial - 1;
       if (trial > 63) trial = 63;
       if (trial < 0) trial = 0;
@@ -150,14 +155,16 @@ module tb_rb_cal;
     cycles(2);
   endtask
 
-  task automatic check_search(input int goal, input bit slow, input int first, input string what);
+  // a recal while enabled keeps the old code until the middle code is loaded in the second step
+  task automatic check_search(input int goal, input bit slow, input int first, input string what,
+                              input int from_edge = 0);
     expect_true(searches == 1, {what, ": exactly one search"});
     expect_true(start_at == first, {what, ": cal_on rises at the start edge"});
-    expect_true(ready_at == first + 9, {what, ": ready rises nine edges after the start"});
-    expect_true(cal_edges == 9, {what, ": cal_on high for nine edges"});
-    for (int index = 0; index < 10; index++)
+    expect_true(ready_at == first + 10, {what, ": ready rises ten edges after the start"});
+    expect_true(cal_edges == 10, {what, ": cal_on high for ten edges"});
+    for (int index = from_edge; index < 11; index++)
       expect_true(trace[first + index] == reference(goal, slow, index), $sformatf("%s: code at edge %0d", what, index));
-    expect_true(code == reference(goal, slow, 9), {what, ": final code"});
+    expect_true(code == reference(goal, slow, 10), {what, ": final code"});
     expect_true(ready === 1'b1 && cal_on === 1'b0, {what, ": ready high and cal_on low after the search"});
     expect_true(dut.valid === 1'b1, {what, ": valid set"});
   endtask
@@ -165,7 +172,7 @@ module tb_rb_cal;
   task automatic check_wake(input int expected, input string what);
     expect_true(searches == 0 && cal_edges == 0 && cal_pulses == 0, {what, ": no search"});
     expect_true(ready_at == 2, {what, ": ready at the third edge"});
-    for (int index = 0; index <= edge_number && index < 64; index++)
+    for (int index = 0; index <= edge_number && index < 128; index++)
       expect_true(trace[index] == expected, $sformatf("%s: code at edge %0d", what, index));
   endtask
 
@@ -194,7 +201,7 @@ module tb_rb_cal;
     cycles(2);
     check_x = 1'b0;
     check_search(20, 1'b0, 0, "first search after reset");
-    expect_true(cal_pulses == 9, "nine calibration clock pulses");
+    expect_true(cal_pulses == 10, "ten calibration clock pulses");
 
     // every target with an exact comparator
     for (int goal = 0; goal <= 64; goal++) begin
@@ -202,7 +209,7 @@ module tb_rb_cal;
       target = goal;
       power_up(1'b1);
       check_search(goal, 1'b0, 0, $sformatf("target %0d", goal));
-      expect_true(reference(goal, 1'b0, 9) == (goal > 0 ? goal - 1 : 0),
+      expect_true(reference(goal, 1'b0, 10) == (goal > 0 ? goal - 1 : 0),
                   "reference ends below balance");
     end
 
@@ -259,8 +266,8 @@ module tb_rb_cal;
     cycles(1);
     recal = 1'b0;
     cycles(12);
-    check_search(25, 1'b0, start_at, "recal edge while enabled");
-    expect_true(trace[start_at] == 6'd32 && start_at >= 0, "recal restarts from code 32");
+    check_search(25, 1'b0, start_at, "recal edge while enabled", 2);
+    expect_true(trace[start_at + 2] == 6'd32 && start_at >= 0, "recal restarts from code 32");
 
     // recal during a search restarts it
     clear_counts();
@@ -275,8 +282,8 @@ module tb_rb_cal;
     recal = 1'b0;
     cycles(14);
     expect_true(searches == 1, "restart keeps cal_on high");
-    expect_true(ready_at == start_at + 14, "restart ends nine edges after the second request");
-    expect_true(trace[start_at + 5] == 6'd32, "restart applies code 32");
+    expect_true(ready_at == start_at + 15, "restart ends ten edges after the second request");
+    expect_true(trace[start_at + 7] == 6'd32, "restart applies code 32");
     expect_true(code == 8, "restart gives the code of the new target");
 
     // search aborted at the third edge
@@ -295,7 +302,7 @@ module tb_rb_cal;
     check_search(35, 1'b0, 0, "search after an abort");
 
     // en falls before each edge of a search
-    for (int stop = 1; stop <= 9; stop++) begin
+    for (int stop = 1; stop <= 10; stop++) begin
       sleep();
       clear_counts();
       target = 3 + 6 * stop;
@@ -357,7 +364,7 @@ module tb_rb_cal;
     cycles(1);
     wait_ready(40);
     cycles(2);
-    check_search(30, 1'b0, start_at, "search once override is released");
+    check_search(30, 1'b0, start_at, "search once override is released", 2);
 
     // reset while enabled forces a search
     rst_n = 1'b0;

@@ -222,8 +222,12 @@ proc cmlatch_run {low high} {
     puts -nonewline $fd $text
     close $fd
     ngspice::spiceinit build/tests
+    set fd [open build/tests/ota_cells.spice w]
+    puts $fd [slurp spice/rb_gm.spice]
+    puts $fd [slurp spice/rb_ota.spice]
+    close $fd
     set deck [compose_with [analog_header] cmlatch [file join $::root build/tests/cmlatch_body.sp] \
-        spice/rb_ota.spice]
+        [file join $::root build/tests/ota_cells.spice]]
     cd build/tests
     set failed [catch {exec ngspice -b [file tail $deck] 2>@1} out]
     cd $::root
@@ -349,8 +353,162 @@ test sweep-table {failed steps are counted and say why, the others print their r
 *10.00        30      +2.295       29          +1      no
 *10.25  failed: 0 folders of cal*}
 
+# drain loop gain by a broken loop
+test loop-known {two-pole loop broken between a driver and a loaded input} -setup {
+    source benches/reg.tcl
+} -body {
+    set figures [reg::loop_figures [case loop_known]]
+    list [near [dict get $figures pm_deg] 51.900 0.02] [near [dict get $figures unity_mhz] 0.78615 0.0005] \
+        [near [dict get $figures gain_500k_db] 5.0515 0.005]
+} -result {1 1 1}
+
+test loop-positive {a loop with positive feedback fails} -body {
+    case loop_positive
+} -returnCodes error -match glob -result {ngspice: Error: the loop gain is not positive*}
+
+test loop-break {the plus cascode's gate becomes a port, on xgm2 alone} -setup {
+    source benches/reg.tcl
+} -body {
+    set lines [reg::lines [slurp tests/cases/reg_cells.spice]]
+    set text [reg::break_loop $lines $lines]
+    list [regexp -line {^\.subckt rb_gm_loop .* vss gatep loop_gate$} $text] \
+        [regexp -line {^xm3p outp loop_gate drainp vss sg13_hv_nmos w=1u l=1u$} $text] \
+        [regexp -line {^xgm .* vss loop_drive loop_gate rb_gm_loop$} $text] \
+        [regexp -line {^xgm2 .* vss loop_drive loop_gate rb_ota_loop$} $text] \
+        [regexp -line {^xgm1 .* vss rb_ota$} $text]
+} -result {1 1 1 1 1}
+
+test loop-break-cells {the project's own cells take the break} -setup {
+    source benches/reg.tcl
+} -body {
+    set cells [reg::lines "[slurp spice/rb_gm.spice]\n[slurp spice/rb_ota.spice]"]
+    regexp -line {^xm3p \S+ loop_gate } [reg::break_loop $cells [reg::lines [slurp spice/rb_biquad.spice]]]
+} -result 1
+
+test loop-break-missing {cells without the cascode fail} -setup {
+    source benches/reg.tcl
+} -body {
+    set lines [reg::lines [string map {xm3p xm3q} [slurp tests/cases/reg_cells.spice]]]
+    reg::break_loop $lines $lines
+} -returnCodes error -result {expected one xm3p in rb_gm, found 0}
+
+test loop-break-node {a cascode gate on another net fails} -setup {
+    source benches/reg.tcl
+} -body {
+    set lines [reg::lines [string map {"outp gatep drainp" "outp gaten drainp"} [slurp tests/cases/reg_cells.spice]]]
+    reg::break_loop $lines $lines
+} -returnCodes error -result {xm3p has gaten at pin 1, not gatep}
+
+test loop-cells-differ {a cell given twice with two bodies fails} -setup {
+    source benches/reg.tcl
+} -body {
+    set other ".subckt rb_gm inp inn outp outn vtune ib en vdda vss\nxm3p outp gatep drainp vss sg13_hv_nmos w=2u l=1u\n.ends"
+    reg::subckt [reg::lines "[slurp tests/cases/reg_cells.spice]\n$other"] rb_gm
+} -returnCodes error -result {subcircuit rb_gm is defined 2 times, and the copies differ}
+
+test loop-figures-garbled {a garbled loop figure fails} -setup {
+    source benches/reg.tcl
+} -body {
+    reg::loop_figures [ngspice::figures "fig pm_deg = 74.9x\nfig gain_500k_db = 29.0\nfig unity_mhz = 14.1"]
+} -returnCodes error -result {figure pm_deg is not a number: 74.9x}
+
+test loop-figures-missing {a missing loop figure fails} -setup {
+    source benches/reg.tcl
+} -body {
+    reg::loop_figures [ngspice::figures "fig pm_deg = 74.9\nfig gain_500k_db = 29.0"]
+} -returnCodes error -result {figure unity_mhz missing}
+
+test loop-figures-wrapped {a margin past 180 deg fails} -setup {
+    source benches/reg.tcl
+} -body {
+    reg::loop_figures {pm_deg 231.9 gain_500k_db 5.05 unity_mhz 0.786}
+} -returnCodes error -result {phase margin of 231.9 deg is outside -180 to 180}
+
+test step-margin {16.30% overshoot is a damping of 0.5, and 51.83 deg} -setup {
+    source benches/reg.tcl
+} -body {
+    near [reg::margin_from_overshoot 16.3034] 51.827 0.01
+} -result 1
+
+test step-no-overshoot {a step without overshoot gives no margin} -setup {
+    source benches/reg.tcl
+} -body {
+    reg::margin_from_overshoot 0.0
+} -returnCodes error -result {overshoot of 0.0 % has no second-order damping}
+
+# noise by device group
+test noise-integrate {a 1/f density and a flat one over one decade} -setup {
+    source benches/noise_groups.tcl
+} -body {
+    set f {1e3 2e3 5e3 1e4}
+    list [near [noise_groups::integrate $f {1e-12 5e-13 2e-13 1e-13}] [expr {1e-9 * log(10)}] 1e-15] \
+        [near [noise_groups::integrate $f {1e-12 1e-12 1e-12 1e-12}] 9e-9 1e-18]
+} -result {1 1}
+
+test noise-devices {a device's own sources are not counted again} -setup {
+    source benches/noise_groups.tcl
+} -body {
+    noise_groups::devices {frequency onoise_spectrum onoise_rsp onoise_rsp_thermal
+        onoise_n.xfilter.xgm2.xgm.xm1p.nsg13_hv_nmos onoise_n.xfilter.xgm2.xgm.xm1p.nsg13_hv_nmos_idid
+        onoise_n.xfilter.xr1n.nr1 {onoise_n.xfilter.xr1n.nr1_body thermal noise}}
+} -result {onoise_rsp onoise_n.xfilter.xgm2.xgm.xm1p.nsg13_hv_nmos onoise_n.xfilter.xr1n.nr1}
+
+test noise-leaf {instance, transconductor and group of a device} -setup {
+    source benches/noise_groups.tcl
+} -body {
+    lmap device {onoise_n.xfilter.xgm2.xgm.xsinkp1.nsg13_hv_nmos onoise_n.xfilter.xgm3.xloadn_4.nsg13_hv_pmos
+            onoise_n.xfilter.xr2p.nr1 onoise_rsp} {
+        lassign [noise_groups::leaf $device] instance owner
+        list $instance $owner [noise_groups::group $instance]
+    }
+} -result {{xsinkp1 xgm2 {loop A sinks}} {xloadn_4 xgm3 {PMOS loads}} {xr2p filter {rppd dividers}} {rsp top {source and vcm resistors}}}
+
+test noise-raw {an ascii raw file reads back, and one cut short fails} -setup {
+    source benches/noise_groups.tcl
+} -body {
+    list [noise_groups::read_raw tests/cases/noise_flat.raw] \
+        [catch {noise_groups::read_raw tests/cases/noise_short.raw} message] $message
+} -result {{frequency {1.000000000000000e+03 1.000000000000000e+04} onoise_spectrum {2.0e-12 2.0e-12} onoise_rsp {2.0e-12 2.0e-12}} 1 {tests/cases/noise_short.raw holds 6 words for 2 points of 3 vectors}}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
+# decisions of a search: residues, strobe margin and delay, node common mode
+test decisions-known {residue at each falling edge, shortest margin, longest delay, cm range} -body {
+    set figures [case decisions_known]
+    set residues {}
+    for {set k 1} {$k <= 8} {incr k} {
+        lappend residues [expr {round([dict get $figures residue_d${k}_mv])}]
+    }
+    list $residues [near [dict get $figures strobe_margin_ns] 6 0.2] \
+        [near [dict get $figures strobe_delay_ns] 52.5 0.2] \
+        [near [dict get $figures node_cm_min_v] 1.55 0.001] [near [dict get $figures node_cm_max_v] 1.72 0.001]
+} -result {{30 -100 -40 -15 25 12 -16 8} 1 1 1 1}
+
+test decisions-order {the worst cases found in the other order} -body {
+    set figures [case decisions_order]
+    list [expr {round([dict get $figures residue_d1_mv])}] [near [dict get $figures strobe_margin_ns] 6 0.2] \
+        [near [dict get $figures strobe_delay_ns] 46.5 0.2] \
+        [near [dict get $figures node_cm_min_v] 1.55 0.001] [near [dict get $figures node_cm_max_v] 1.72 0.001]
+} -result {8 1 1 1 1}
+
+test decisions-early-strobe {a strobe before its resolution fails} -body {
+    case decisions_early
+} -returnCodes error -match glob -result {*before its resolution*}
+
+test decisions-missing {a decision that never resolves fails} -body {
+    case decisions_missing
+} -returnCodes error -match glob -result {*dc_tres*out of interval*}
+
+# largest deviation from the final value, for vcm during the search
+test deviation-known {largest deviation inside the window, above or below} -body {
+    set figures [case deviation_known]
+    list [near [dict get $figures up_mv] 8 0.05] [near [dict get $figures dn_mv] 9 0.05]
+} -result {1 1}
+
+test deviation-empty {a window with no sample fails} -body {
+    case deviation_empty
+} -returnCodes error -match glob -result {*holds no sample*}
+
 cleanupTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

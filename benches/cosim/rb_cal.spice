@@ -3,7 +3,7 @@
 * real driver and load. The model line with the compiled image comes from make netlist.
 .include build/synth/rb_cal_cosim.model
 
-.subckt rb_cal clk rst_n en recal ovr code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 cmp
+.subckt rb_cal clk rst_n en recal ovr code_in0 code_in1 code_in2 code_in3 code_in4 code_in5 cmp strobe
 + code0 code1 code2 code3 code4 code5 ready pd_n cal_on clk_cal vddc vss
 
 * input buffers
@@ -19,11 +19,12 @@ xbi8 ci3_i code_in3 vddc vss sg13g2_buf_1
 xbi9 ci4_i code_in4 vddc vss sg13g2_buf_1
 xbi10 ci5_i code_in5 vddc vss sg13g2_buf_1
 xbi11 cmp_i cmp vddc vss sg13g2_buf_1
+xbi12 strobe_i strobe vddc vss sg13g2_buf_1
 
 * logic
-ain [clk_i rst_n_i en_i recal_i ovr_i ci0_i ci1_i ci2_i ci3_i ci4_i ci5_i cmp_i]
-+ [dclk drst den drecal dovr dci0 dci1 dci2 dci3 dci4 dci5 dcmp] to_logic
-alogic [dclk drst den drecal dovr dci0 dci1 dci2 dci3 dci4 dci5 dcmp]
+ain [clk_i rst_n_i en_i recal_i ovr_i ci0_i ci1_i ci2_i ci3_i ci4_i ci5_i cmp_i strobe_i]
++ [dclk drst den drecal dovr dci0 dci1 dci2 dci3 dci4 dci5 dcmp dstrobe] to_logic
+alogic [dclk drst den drecal dovr dci0 dci1 dci2 dci3 dci4 dci5 dcmp dstrobe]
 + [dc0 dc1 dc2 dc3 dc4 dc5 dready dpd dcal dclkc] rb_cal_vvp
 aout [dc0 dc1 dc2 dc3 dc4 dc5 dready dpd dcal dclkc]
 + [c0_o c1_o c2_o c3_o c4_o c5_o ready_o pd_n_o cal_on_o clk_cal_o] to_analog

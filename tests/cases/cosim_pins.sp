@@ -4,7 +4,7 @@ d_cosim view of rb_cal: pin code 37 under ovr, pd_n from en and rst_n
 .csparam vhalf={vddc/2}
 
 vddc vddc 0 {vddc}
-xcal clk rst_n en recal ovr ci0 ci1 ci2 ci3 ci4 ci5 cmp code0 code1 code2 code3 code4 code5
+xcal clk rst_n en recal ovr ci0 ci1 ci2 ci3 ci4 ci5 cmp strobe code0 code1 code2 code3 code4 code5
 + ready pd_n cal_on clk_cal vddc 0 rb_cal
 
 * code_in 37 (100101) reads 41 with the bits reversed
@@ -17,6 +17,7 @@ vci5 ci5 0 {vddc}
 vovr ovr 0 {vddc}
 vrecal recal 0 0
 vcmp cmp 0 0
+vstrobe strobe 0 0
 vclk clk 0 0
 vrst rst_n 0 pwl(0 0 100n 0 102n {vddc})
 ven en 0 pwl(0 0 300n 0 302n {vddc})
