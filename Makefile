@@ -51,16 +51,32 @@ search-agree: netlist
 clean:
 	rm -rf build
 
-# the tt search against the static balance code with ibias stepped; outside CI
-# signoff sim exits nonzero when a swept step takes a row out of its limits, and the table is
-# still wanted then: it fails by itself on any run that printed no figures
-IBIAS_STEPS := 9,9.25,9.5,9.75,10
+# the tt search against the static balance code with ibias, the clock frequency or its duty
+# stepped; outside CI. signoff sim exits nonzero when a swept step takes a row out of its limits,
+# and the table is still wanted then: it fails by itself on any run that printed no figures
+IBIAS_STEPS := 9,9.5,10,10.5,11
+CLOCK_STEPS := 0.98,1,1.02
+DUTY_STEPS := 0.48,0.5,0.52
 
-.PHONY: sweep-ibias
+.PHONY: sweep-ibias sweep-clock sweep-duty sweep-load
 sweep-ibias: netlist
 	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at ibias_ua=$(IBIAS_STEPS) \
 		-j 5 --out build/sweep_ibias || echo "signoff sim exited with $$?"
-	tclsh benches/sweep_ibias.tcl build/sweep_ibias tt $(IBIAS_STEPS)
+	tclsh benches/sweep.tcl build/sweep_ibias tt ibias_ua $(IBIAS_STEPS)
+
+sweep-clock: netlist
+	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at fclk_mhz=$(CLOCK_STEPS) \
+		-j 3 --out build/sweep_clock || echo "signoff sim exited with $$?"
+	tclsh benches/sweep.tcl build/sweep_clock tt fclk_mhz $(CLOCK_STEPS)
+
+sweep-duty: netlist
+	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at duty=$(DUTY_STEPS) \
+		-j 3 --out build/sweep_duty || echo "signoff sim exited with $$?"
+	tclsh benches/sweep.tcl build/sweep_duty tt duty $(DUTY_STEPS)
+
+# the self-calibrated rejection at tt with 0.9 and 1.1 pF per side
+sweep-load: netlist
+	signoff sim $(CONFIG) job --corner tt --samples 0 --at cload_pf=0.9,1.1 -j 2 --out build/sweep_load
 
 # the drain loop's step response at tt against its loop gain; outside CI
 .PHONY: reg-step noise-groups
@@ -79,3 +95,11 @@ OFFSET_CODE := 31
 offset-residue: netlist
 	signoff sim $(CONFIG) offset_residue --corner tt --samples 0 --at code=$(OFFSET_CODE) \
 		--out build/offset_residue
+
+# each block's shortest bench at the corner crossings of signoff/crossings.toml; outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,tt_res_wcs,tt_res_bcs,tt_cap_wcs,tt_cap_bcs
+
+.PHONY: crossings
+crossings: netlist
+	signoff sim signoff/crossings.toml cal dac reg cmfb cmlatch --corner $(CROSSINGS) --samples 0 \
+		-j 4 --out build/crossings

@@ -10,6 +10,13 @@ vsp sp 0 dc 1.65 ac 0.5
 vsn sn 0 dc 1.65 ac 0.5 180
 
 .control
+op
+foreach gm 1 2 3 4
+  let derr_p_mv = (v(xdut.xfilt.xgm{$gm}.xgm.drainp) - v(xdut.vtune))*1e3
+  let derr_n_mv = (v(xdut.xfilt.xgm{$gm}.xgm.drainn) - v(xdut.vtune))*1e3
+  echo "fig drain_error_{$gm}p_mv = $&derr_p_mv"
+  echo "fig drain_error_{$gm}n_mv = $&derr_n_mv"
+end
 ac dec 200 1k 10meg
 let h = v(outp) - v(outn)
 source benches/meas/f3db.ngs

@@ -5,6 +5,9 @@ static comparator decision at a code applied through the pin code
 .include benches/fixture.spice
 .options method=gear reltol=1e-4
 .csparam vddc_level={vddc}
+.csparam clk_period={1u/fclk_mhz}
+.csparam clk_duty={duty}
+.csparam tstop={0.8u + 5.5u/fclk_mhz}
 
 * analog core calibrating on the bench clock
 xdut inp inn outp outn vcm ibias code0 code1 code2 code3 code4 code5 pd_n cal_on clk
@@ -27,16 +30,25 @@ vsn sn 0 1.65
 
 .control
 save v(cmp) v(xdut.intp) v(xdut.intn)
-tran 5n 6.3u 0 20n
+tran 5n $&tstop 0 20n
 let residue = v(xdut.intp) - v(xdut.intn)
 
-* the last three windows end at 4, 5 and 6 us; decisions read 250 ns after each
-meas tran residue_w3 find residue at=3.999u
-meas tran residue_w4 find residue at=4.999u
-meas tran residue_w5 find residue at=5.999u
-meas tran cmp_w3 find v(cmp) at=4.25u
-meas tran cmp_w4 find v(cmp) at=5.25u
-meas tran cmp_w5 find v(cmp) at=6.25u
+* the last three windows end at 4, 5 and 6 us on a 1 MHz clock; decisions read 250 ns after each
+let t_w3 = 0.5u + (3 + clk_duty)*clk_period
+let t_w4 = t_w3 + clk_period
+let t_w5 = t_w4 + clk_period
+let t_e3 = t_w3 - 1n
+let t_e4 = t_w4 - 1n
+let t_e5 = t_w5 - 1n
+let t_d3 = t_w3 + 250n
+let t_d4 = t_w4 + 250n
+let t_d5 = t_w5 + 250n
+meas tran residue_w3 find residue at=$&t_e3
+meas tran residue_w4 find residue at=$&t_e4
+meas tran residue_w5 find residue at=$&t_e5
+meas tran cmp_w3 find v(cmp) at=$&t_d3
+meas tran cmp_w4 find v(cmp) at=$&t_d4
+meas tran cmp_w5 find v(cmp) at=$&t_d5
 let residue_w3_mv = residue_w3*1e3
 let cmp_w3_level = cmp_w3/vddc_level
 let residue_w4_mv = residue_w4*1e3

@@ -51,6 +51,24 @@ proc measure {dir bench code} {
     return $figures
 }
 
+# the search deck and the measurement deck each draw their own mismatch at the corner's seed;
+# the filter's eight drain errors, at the same code in both, must agree
+proc same_draw {search measure} {
+    set worst 0
+    foreach gm {1 2 3 4} {
+        foreach side {p n} {
+            set name drain_error_${gm}${side}_mv
+            ngspice::require $search [list $name]
+            ngspice::require $measure [list $name]
+            set worst [expr {max($worst, abs([dict get $search $name] - [dict get $measure $name]))}]
+        }
+    }
+    if {$worst > 0.2} {
+        error "the search and the measurement at its code drew different mismatch: drain errors differ by up to $worst mV"
+    }
+    return $worst
+}
+
 proc main {bench} {
     set dir $::env(SIGNOFF_DIR)
     ngspice::spiceinit $dir
@@ -60,6 +78,9 @@ proc main {bench} {
     set wanted {cal {f0_khz f0_err_pct q} cal_cells {f0_khz f0_err_pct q} hd3 {hd3_dbc} job {gain_low_db gain_high_db reject_db}
         noise {out_uvrms}}
     ngspice::require $figures [dict get $wanted $bench]
+    if {$bench in {cal cal_cells}} {
+        puts "draw_difference_mv = [same_draw $found $figures]"
+    }
     puts "code = $code"
     puts "search_attempt = [dict get $found search_attempt]"
     if {$bench in {cal cal_cells}} {

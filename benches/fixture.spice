@@ -3,7 +3,7 @@ vbench vbench 0 3.3
 ibias vbench ibias dc {ibias_ua*1u}
 
 * clock through its source impedance
-vclk clks 0 pulse(0 {vddc} 0.5u 2n 2n 498n 1u)
+vclk clks 0 pulse(0 {vddc} 0.5u 2n 2n {duty*1u/fclk_mhz - 2n} {1u/fclk_mhz})
 rclk clks clk 100
 
 * signal source, 1 kohm per side
@@ -11,5 +11,5 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * specified load
-cloadp outp 0 1p
-cloadn outn 0 1p
+cloadp outp 0 {cload_pf*1p}
+cloadn outn 0 {cload_pf*1p}

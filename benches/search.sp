@@ -6,6 +6,8 @@ search of the whole circuit from an enable edge
 .options method=gear reltol=1e-3 rshunt=1e10
 .csparam vhalf={vddc/2}
 .csparam vahalf={vdd/2}
+.csparam clk_period={1u/fclk_mhz}
+.csparam clk_duty={duty}
 
 * logic pins, 10 ns after the clock edges
 vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})
@@ -19,7 +21,10 @@ vsn sn 0 1.65
 * any xspice device forces trtol to 1 in the whole circuit
 set xtrtol=7
 save v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-save v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.doneb) v(xdut.strobe)
+save v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.doneb) v(xdut.strobe) v(xdut.xcore.vtune)
+save v(xdut.xcore.xfilt.xgm1.xgm.drainp) v(xdut.xcore.xfilt.xgm1.xgm.drainn) v(xdut.xcore.xfilt.xgm2.xgm.drainp)
+save v(xdut.xcore.xfilt.xgm2.xgm.drainn) v(xdut.xcore.xfilt.xgm3.xgm.drainp) v(xdut.xcore.xfilt.xgm3.xgm.drainn)
+save v(xdut.xcore.xfilt.xgm4.xgm.drainp) v(xdut.xcore.xfilt.xgm4.xgm.drainn)
 tran 5n 12u 0 20n
 let last = length(time) - 1
 let half = vhalf
@@ -37,13 +42,25 @@ echo "fig code = $&code"
 echo "fig ready = $&ready_end"
 echo "fig t_ready_us = $&t_ready_us"
 
-* decisions at the falling edges 4 to 11 us, windows R2 to R9 after the start edge at 1.5 us
+* drain errors of the filter's eight loops at the end, against the measurement deck at the same
+* code, which shows that both drew the same mismatch
+foreach gm 1 2 3 4
+  let derr_p = v(xdut.xcore.xfilt.xgm{$gm}.xgm.drainp) - v(xdut.xcore.vtune)
+  let derr_n = v(xdut.xcore.xfilt.xgm{$gm}.xgm.drainn) - v(xdut.xcore.vtune)
+  let derr_p_mv = derr_p[last]*1e3
+  let derr_n_mv = derr_n[last]*1e3
+  echo "fig drain_error_{$gm}p_mv = $&derr_p_mv"
+  echo "fig drain_error_{$gm}n_mv = $&derr_n_mv"
+end
+
+* decisions at the falling edges of windows R2 to R9 after the start edge R0, one period after
+* the first rising edge at 0.5 us
 let res = v(xdut.xcore.intp) - v(xdut.xcore.intn)
 let cm = (v(xdut.xcore.intp) + v(xdut.xcore.intn))/2
 let doneb = v(xdut.xcore.xcmp.doneb)
 let strobe = v(xdut.strobe)
-let dc_first = 4u
-let dc_period = 1u
+let dc_first = 0.5u + (3 + clk_duty)*clk_period
+let dc_period = clk_period
 let dc_half_a = vahalf
 let dc_half_c = vhalf
 source benches/meas/decisions.ngs

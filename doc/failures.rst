@@ -130,7 +130,38 @@ Search at ss_cold: f0 6.2% high
 
 Search deck: latch time printed as zero
     With the latch time taken from the first sample above half the rail, the search deck
-    printed 0 us at tt although the enable bench, on the same logic, reads 9.99 us. The cause
-    was not found in the time left. Fix for now: the search deck no longer prints a latch time,
-    and keeps the measurement only to stop a run in which ready never rises; the enable, wake,
-    startup and supply benches print their own.
+    printed 0 us at tt although the enable bench, on the same logic, reads 9.99 us. Cause: the
+    deck stored the final state of ready in a vector named ready before the latch measurement
+    ran, and ngspice then read that scalar in place of the node voltage v(ready). Fix: the
+    final state is kept under another name, after the measurement, and the search deck prints
+    its latch time again (10.99 us at tt after the change to eight decisions).
+
+Integration node: common mode kicked to 3.8 V
+    With the integration node reset only by a switch between its two sides, the StrongARM's
+    precharge at the rising clock edge lifted both sides from 1.5 V to 3.8 V, above vdda, so the
+    PMOS of the replica's output switch conducted and the loads sampled a wrong current. Cause:
+    the precharge kick of the comparator's large input pair landed on a node that only the
+    switch parasitics held. Fix: the C_sc pair sits on the node and is precharged there to vrefp
+    and vrefn, and the comparator precharges with the reset phase, so its kick lands while the
+    capacitors are still being precharged. The node's common mode at the decisions is now 1.650
+    to 1.652 V at tt (search deck).
+
+Comparator: resolution against the start of the reset
+    Once the comparator precharges with the reset phase, it must resolve between the start of its
+    evaluation and the start of the reset. With the window held four slow stages past the
+    falling edge, both fell at about 15 ns at tt. Fix: the window is held eight stages, so the
+    reset starts about 35 ns after the falling edge and the comparator resolves with the
+    capacitors still on the node; the decision strobe comes 15 to 29 ns after the edge (search
+    deck at ff_cold, tt and ss_hot).
+
+Search deck: residue read after the comparator's kickback
+    Read at the comparator's resolution, the residues of the tt search jumped by about 30 mV
+    between the two codes next to balance and by about 6 mV between others. Cause: once the
+    latch regenerates, its input pair kicks the node by about 12 mV in the direction of the
+    decision. The kick comes after the decision and does not change it. Fix: the residue is
+    read at the falling edge that ends the window.
+
+Supply bench: window inside the search
+    After the change to eight decisions the code latches 10.99 us after en, which put the end of
+    the search inside the supply bench's current window (12.5 to 14.5 us). Fix: the window runs
+    from 13.5 to 15.5 us.

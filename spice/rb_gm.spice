@@ -24,28 +24,32 @@ xm3p outp gatep drainp vss sg13_hv_nmos w=4u l=1u $ wide for low gate drive
 xm3n outn gaten drainn vss sg13_hv_nmos w=4u l=1u $ wide for low gate drive
 
 * drain amplifier, plus side
-xtailp tailp pbias vdda vdda sg13_hv_pmos w=4u l=2u $ 2 uA tail
-xinp1 foldp1 drainp tailp tailp sg13_hv_pmos w=4u l=1u $ body at tail for headroom
-xinp2 foldp2 vtune tailp tailp sg13_hv_pmos w=4u l=1u $ body at tail for headroom
-xsinkp1 foldp1 ib vss vss sg13_hv_nmos w=2u l=2u $ 2 uA sink
-xsinkp2 foldp2 ib vss vss sg13_hv_nmos w=2u l=2u $ 2 uA sink
-xcasp1 gatep cascode foldp1 vss sg13_hv_nmos w=2u l=1u $ fold cascode
-xcasp2 mirrorp cascode foldp2 vss sg13_hv_nmos w=2u l=1u $ fold cascode
-xmirp1 gatep mirrorp vdda vdda sg13_hv_pmos w=2u l=2u $ mirror output
-xmirp2 mirrorp mirrorp vdda vdda sg13_hv_pmos w=2u l=2u $ mirror diode
-xccp gatep vss cap_cmim w=6u l=6u $ dominant pole of the drain loop
+* keep the tail well under the two sinks: after an overload the tail node of the large pair
+* discharges through that difference, which sets the cm recovery time
+xtailp tailp pbias vdda vdda sg13_hv_pmos w=3.75u l=2u $ 2 uA tail
+xinp1 foldp1 drainp tailp tailp sg13_hv_pmos w=128u l=2u $ large for offset, weak inversion, body at tail for headroom
+xinp2 foldp2 vtune tailp tailp sg13_hv_pmos w=128u l=2u $ large for offset, weak inversion, body at tail for headroom
+xsinkp1 foldp1 ib vss vss sg13_hv_nmos w=24.1u l=30u $ 2 uA sink, long for offset
+xsinkp2 foldp2 ib vss vss sg13_hv_nmos w=24.1u l=30u $ 2 uA sink, long for offset
+xcasp1 gatep cascode foldp1 vss sg13_hv_nmos w=4u l=1u $ fold cascode
+xcasp2 mirrorp cascode foldp2 vss sg13_hv_nmos w=4u l=1u $ fold cascode
+xmirp1 gatep mirrorp vdda vdda sg13_hv_pmos w=1u l=9u $ mirror output, long for offset
+xmirp2 mirrorp mirrorp vdda vdda sg13_hv_pmos w=1u l=9u $ mirror diode, long for offset
+xrzp gatep zerop vss rppd w=0.5u l=150u b=0 $ 78 kohm zero for phase margin
+xccp zerop vss cap_cmim w=10u l=10u $ dominant pole of the drain loop
 
 * drain amplifier, minus side
-xtailn tailn pbias vdda vdda sg13_hv_pmos w=4u l=2u $ 2 uA tail
-xinn1 foldn1 drainn tailn tailn sg13_hv_pmos w=4u l=1u $ body at tail for headroom
-xinn2 foldn2 vtune tailn tailn sg13_hv_pmos w=4u l=1u $ body at tail for headroom
-xsinkn1 foldn1 ib vss vss sg13_hv_nmos w=2u l=2u $ 2 uA sink
-xsinkn2 foldn2 ib vss vss sg13_hv_nmos w=2u l=2u $ 2 uA sink
-xcasn1 gaten cascode foldn1 vss sg13_hv_nmos w=2u l=1u $ fold cascode
-xcasn2 mirrorn cascode foldn2 vss sg13_hv_nmos w=2u l=1u $ fold cascode
-xmirn1 gaten mirrorn vdda vdda sg13_hv_pmos w=2u l=2u $ mirror output
-xmirn2 mirrorn mirrorn vdda vdda sg13_hv_pmos w=2u l=2u $ mirror diode
-xccn gaten vss cap_cmim w=6u l=6u $ dominant pole of the drain loop
+xtailn tailn pbias vdda vdda sg13_hv_pmos w=3.75u l=2u $ 2 uA tail
+xinn1 foldn1 drainn tailn tailn sg13_hv_pmos w=128u l=2u $ large for offset, weak inversion, body at tail for headroom
+xinn2 foldn2 vtune tailn tailn sg13_hv_pmos w=128u l=2u $ large for offset, weak inversion, body at tail for headroom
+xsinkn1 foldn1 ib vss vss sg13_hv_nmos w=24.1u l=30u $ 2 uA sink, long for offset
+xsinkn2 foldn2 ib vss vss sg13_hv_nmos w=24.1u l=30u $ 2 uA sink, long for offset
+xcasn1 gaten cascode foldn1 vss sg13_hv_nmos w=4u l=1u $ fold cascode
+xcasn2 mirrorn cascode foldn2 vss sg13_hv_nmos w=4u l=1u $ fold cascode
+xmirn1 gaten mirrorn vdda vdda sg13_hv_pmos w=1u l=9u $ mirror output, long for offset
+xmirn2 mirrorn mirrorn vdda vdda sg13_hv_pmos w=1u l=9u $ mirror diode, long for offset
+xrzn gaten zeron vss rppd w=0.5u l=150u b=0 $ 78 kohm zero for phase margin
+xccn zeron vss cap_cmim w=10u l=10u $ dominant pole of the drain loop
 
 * power down
 xoffib ib en_b vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch

@@ -319,33 +319,33 @@ test balance-steady {steady only when the last windows agree at the answer and a
 
 # ibias sweep table
 test sweep-rows {searched code below and above the balance code} -setup {
-    source benches/sweep_ibias.tcl
+    source benches/sweep.tcl
 } -body {
-    list [sweep::row tests/cases/sweep tt 9] [sweep::row tests/cases/sweep tt 10]
+    list [sweep::row tests/cases/sweep tt ibias_ua 9] [sweep::row tests/cases/sweep tt ibias_ua 10]
 } -result {{9 27 -1.5 28 -1 1} {10 30 2.29504 29 1 0}}
 
 test sweep-missing-folder {a step without its balance folder fails} -setup {
-    source benches/sweep_ibias.tcl
+    source benches/sweep.tcl
 } -body {
-    sweep::row tests/cases/sweep tt 9.5
+    sweep::row tests/cases/sweep tt ibias_ua 9.5
 } -returnCodes error -result {0 folders of balance at tt with ibias_ua = 9.5 in tests/cases/sweep}
 
 test sweep-garbled {a figure line without a value fails} -setup {
-    source benches/sweep_ibias.tcl
+    source benches/sweep.tcl
 } -body {
-    sweep::row tests/cases/sweep tt 9.25
+    sweep::row tests/cases/sweep tt ibias_ua 9.25
 } -returnCodes error -match glob -result {*/tt_ibias_ua_9.25/command.log: unparsed line: f0_err_pct =}
 
 test sweep-bench-error {a bench that stopped with an error fails} -setup {
-    source benches/sweep_ibias.tcl
+    source benches/sweep.tcl
 } -body {
-    sweep::row tests/cases/sweep tt 9.75
+    sweep::row tests/cases/sweep tt ibias_ua 9.75
 } -returnCodes error -match glob -result {*: unparsed line: comparator output at code 30*}
 
 test sweep-table {failed steps are counted and say why, the others print their row} -setup {
-    source benches/sweep_ibias.tcl
+    source benches/sweep.tcl
 } -body {
-    sweep::table tests/cases/sweep tt {9 9.25 9.5 9.75 10 10.25}
+    sweep::table tests/cases/sweep tt ibias_ua {9 9.25 9.5 9.75 10 10.25}
 } -result 4 -match glob -output {*9.00        27      -1.500       28          -1     yes
 *9.25  failed: *unparsed line*
 *9.50  failed: 0 folders*
@@ -508,6 +508,35 @@ test deviation-known {largest deviation inside the window, above or below} -body
 test deviation-empty {a window with no sample fails} -body {
     case deviation_empty
 } -returnCodes error -match glob -result {*holds no sample*}
+
+# the search and the measurement deck must draw the same mismatch
+proc drain_errors {values} {
+    set figures [dict create]
+    foreach name {1p 1n 2p 2n 3p 3n 4p 4n} value $values {
+        dict set figures drain_error_${name}_mv $value
+    }
+    return $figures
+}
+
+test same-draw-equal {equal drain errors give their largest difference} -setup {
+    source benches/calibrated.tcl
+} -body {
+    format %.2f [same_draw [drain_errors {1.0 -2.0 0.5 0.3 -0.7 1.1 0.0 2.2}] \
+        [drain_errors {1.05 -2.0 0.5 0.3 -0.7 1.1 0.0 2.1}]]
+} -result 0.10
+
+test same-draw-differ {one loop off by 0.5 mV, in either deck, fails} -setup {
+    source benches/calibrated.tcl
+} -body {
+    list [catch {same_draw [drain_errors {1 1 1 1 1 1 1 1}] [drain_errors {1 1 1 1 1 1.5 1 1}]} message] \
+        [catch {same_draw [drain_errors {1 1 1 1 1 1.5 1 1}] [drain_errors {1 1 1 1 1 1 1 1}]}]
+} -result {1 1}
+
+test same-draw-missing {a missing drain error fails} -setup {
+    source benches/calibrated.tcl
+} -body {
+    same_draw [drain_errors {1 1 1 1 1 1 1 1}] [dict remove [drain_errors {1 1 1 1 1 1 1 1}] drain_error_4n_mv]
+} -returnCodes error -result {figure drain_error_4n_mv missing}
 
 cleanupTests
 puts "$passed passed, $failed failed"

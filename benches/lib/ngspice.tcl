@@ -68,13 +68,15 @@ proc ngspice::compose {dir name body params} {
     set out [list "$name at $::env(SIGNOFF_CORNER)"]
     lappend out ".include $::env(SIGNOFF_HEADER)"
 
-    # a later .param silently overrides an earlier one, so the default goes in only where the
+    # a later .param silently overrides an earlier one, so a default goes in only where the
     # corner's header does not sweep it
     set fd [open $::env(SIGNOFF_HEADER)]
     set header [read $fd]
     close $fd
-    if {![regexp -nocase -line {^\s*\.param\M.*\mibias_ua\s*=} $header]} {
-        lappend out ".param ibias_ua=10"
+    foreach {param value} {ibias_ua 10 fclk_mhz 1 duty 0.5 cload_pf 1} {
+        if {![regexp -nocase -line "^\\s*\\.param\\M.*\\m${param}\\s*=" $header]} {
+            lappend out ".param $param=$value"
+        }
     }
 
     lappend out ".include $::env(SIGNOFF_NETLIST)"

@@ -43,26 +43,26 @@ proc sweep::code {figures name path} {
     return $value
 }
 
-# the one folder of a bench whose swept value equals step
-proc sweep::folder {run bench corner step} {
+# the one folder of a bench whose swept parameter equals step
+proc sweep::folder {run bench corner param step} {
     set found [list]
-    foreach path [glob -nocomplain -types d [file join $run spec $bench ${corner}_ibias_ua_*]] {
-        set value [string range [file tail $path] [string length ${corner}_ibias_ua_] end]
+    foreach path [glob -nocomplain -types d [file join $run spec $bench ${corner}_${param}_*]] {
+        set value [string range [file tail $path] [string length ${corner}_${param}_] end]
         if {[string is double -strict $value] && abs($value - $step) < 1e-9} {
             lappend found $path
         }
     }
     if {[llength $found] != 1} {
-        error "[llength $found] folders of $bench at $corner with ibias_ua = $step in $run"
+        error "[llength $found] folders of $bench at $corner with $param = $step in $run"
     }
     return [lindex $found 0]
 }
 
-# ibias_ua, searched code, f0_err_pct, balance code, searched minus balance, and whether the
+# swept value, searched code, f0_err_pct, balance code, searched minus balance, and whether the
 # decisions at the balance code and above it held over the last windows
-proc sweep::row {run corner step} {
-    set cal [file join [folder $run cal $corner $step] command.log]
-    set balance [file join [folder $run balance $corner $step] command.log]
+proc sweep::row {run corner param step} {
+    set cal [file join [folder $run cal $corner $param $step] command.log]
+    set balance [file join [folder $run balance $corner $param $step] command.log]
     set searched [log_figures $cal]
     set static [log_figures $balance]
     set code [code $searched code $cal]
@@ -76,11 +76,11 @@ proc sweep::row {run corner step} {
 }
 
 # prints the table and returns the number of steps that failed; a failed step prints its reason
-proc sweep::table {run corner steps} {
+proc sweep::table {run corner param steps} {
     set failed 0
-    puts [format "%8s %9s %11s %8s %11s %7s" ibias_ua searched f0_err_pct balance difference steady]
+    puts [format "%8s %9s %11s %8s %11s %7s" $param searched f0_err_pct balance difference steady]
     foreach step $steps {
-        if {[catch {row $run $corner $step} row]} {
+        if {[catch {row $run $corner $param $step} row]} {
             puts [format "%8.2f  failed: %s" $step $row]
             incr failed
             continue
@@ -93,13 +93,13 @@ proc sweep::table {run corner steps} {
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    lassign $argv run corner steps
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh benches/sweep_ibias.tcl RUN CORNER STEP,STEP,..."
+    lassign $argv run corner param steps
+    if {[llength $argv] != 4} {
+        puts stderr "usage: tclsh benches/sweep.tcl RUN CORNER PARAMETER STEP,STEP,..."
         exit 2
     }
     puts "$run, $corner"
-    if {[sweep::table $run $corner [split $steps ,]]} {
+    if {[sweep::table $run $corner $param [split $steps ,]]} {
         exit 1
     }
 }
