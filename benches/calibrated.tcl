@@ -52,19 +52,22 @@ proc measure {dir bench code} {
 }
 
 # the search deck and the measurement deck each draw their own mismatch at the corner's seed;
-# the filter's eight drain errors, at the same code in both, must agree
+# the difference between the two drain errors of each filter transconductor, at the same code in
+# both, must agree. The common part still settles at the end of the search, the difference is
+# the loops' mismatch.
 proc same_draw {search measure} {
     set worst 0
     foreach gm {1 2 3 4} {
-        foreach side {p n} {
-            set name drain_error_${gm}${side}_mv
-            ngspice::require $search [list $name]
-            ngspice::require $measure [list $name]
-            set worst [expr {max($worst, abs([dict get $search $name] - [dict get $measure $name]))}]
-        }
+        set names [list drain_error_${gm}p_mv drain_error_${gm}n_mv]
+        ngspice::require $search $names
+        ngspice::require $measure $names
+        lassign $names plus minus
+        set found [expr {[dict get $search $plus] - [dict get $search $minus]}]
+        set measured [expr {[dict get $measure $plus] - [dict get $measure $minus]}]
+        set worst [expr {max($worst, abs($found - $measured))}]
     }
-    if {$worst > 0.2} {
-        error "the search and the measurement at its code drew different mismatch: drain errors differ by up to $worst mV"
+    if {$worst > 0.1} {
+        error "the search and the measurement at its code drew different mismatch: drain error differences differ by up to $worst mV"
     }
     return $worst
 }

@@ -94,9 +94,9 @@ proc reg::format_subckt {name ports body} {
     return [join [concat [list ".subckt $name [join $ports]"] $body [list ".ends $name"]] \n]
 }
 
-# copies of rb_gm, rb_ota and rb_biquad with the break brought out as two ports, loop_drive
-# (loop A's output) and loop_gate (the cascode's gate), on the instance xgm2 alone
-proc reg::break_loop {cells biquad} {
+# copies of rb_gm and rb_ota with the break brought out as two ports, loop_drive (loop A's
+# output) and loop_gate (the cascode's gate)
+proc reg::break_ota {cells} {
     variable device
     variable pin
     variable node
@@ -129,7 +129,12 @@ proc reg::break_loop {cells biquad} {
     lassign [subckt $cells rb_ota] ports body
     lappend text [format_subckt rb_ota_loop [concat $ports loop_drive loop_gate] \
         [retarget $body rb_gm rb_gm_loop {loop_drive loop_gate}]]
+    return $text
+}
 
+# the same, with a copy of rb_biquad that uses it for the instance xgm2 alone
+proc reg::break_loop {cells biquad} {
+    set text [break_ota $cells]
     lassign [subckt $biquad rb_biquad] ports body
     set xgm2 [lsearch -all -inline -nocase -regexp $body {^xgm2 }]
     if {[llength $xgm2] != 1} {

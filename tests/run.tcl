@@ -518,18 +518,18 @@ proc drain_errors {values} {
     return $figures
 }
 
-test same-draw-equal {equal drain errors give their largest difference} -setup {
+test same-draw-equal {equal differences give their largest change, whatever the common part} -setup {
     source benches/calibrated.tcl
 } -body {
     format %.2f [same_draw [drain_errors {1.0 -2.0 0.5 0.3 -0.7 1.1 0.0 2.2}] \
-        [drain_errors {1.05 -2.0 0.5 0.3 -0.7 1.1 0.0 2.1}]]
-} -result 0.10
+        [drain_errors {1.45 -1.6 0.9 0.7 -0.3 1.5 0.4 2.6}]]
+} -result 0.05
 
-test same-draw-differ {one loop off by 0.5 mV, in either deck, fails} -setup {
+test same-draw-differ {one loop off by 0.3 mV, in either deck, fails} -setup {
     source benches/calibrated.tcl
 } -body {
-    list [catch {same_draw [drain_errors {1 1 1 1 1 1 1 1}] [drain_errors {1 1 1 1 1 1.5 1 1}]} message] \
-        [catch {same_draw [drain_errors {1 1 1 1 1 1.5 1 1}] [drain_errors {1 1 1 1 1 1 1 1}]}]
+    list [catch {same_draw [drain_errors {1 1 1 1 1 1 1 1}] [drain_errors {1 1 1 1 1 1.3 1 1}]} message] \
+        [catch {same_draw [drain_errors {1 1 1 1 1 1.3 1 1}] [drain_errors {1 1 1 1 1 1 1 1}]}]
 } -result {1 1}
 
 test same-draw-missing {a missing drain error fails} -setup {
@@ -537,6 +537,27 @@ test same-draw-missing {a missing drain error fails} -setup {
 } -body {
     same_draw [drain_errors {1 1 1 1 1 1 1 1}] [dict remove [drain_errors {1 1 1 1 1 1 1 1}] drain_error_4n_mv]
 } -returnCodes error -result {figure drain_error_4n_mv missing}
+
+# the break in a flat, extracted rb_ota
+test ota-flat-break {the cascode's gate moves to loop_gate and the drive comes out} -setup {
+    source benches/ota.tcl
+} -body {
+    ota::break_flat {inp outp vss} {
+        "X0 outp xgm_gatep xgm_drainp vss sg13_hv_nmos w=4u l=1u"
+        "X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u"
+        "C0 xgm_gatep vss 1.2f"
+    }
+} -result {{.subckt rb_ota_loop inp outp vss xgm_gatep loop_gate
+X0 outp loop_gate xgm_drainp vss sg13_hv_nmos w=4u l=1u
+X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u
+C0 xgm_gatep vss 1.2f
+.ends rb_ota_loop}}
+
+test ota-flat-missing {no cascode on xgm_gatep fails} -setup {
+    source benches/ota.tcl
+} -body {
+    ota::break_flat {inp outp vss} {"X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u"}
+} -returnCodes error -result {expected one device with drain outp and gate xgm_gatep in rb_ota, found 0}
 
 cleanupTests
 puts "$passed passed, $failed failed"

@@ -14,23 +14,26 @@ the 1 MHz bench clock.
 ## Block diagram
 
 ```
-ibias 10 uA -> rb_bias --ib--> 4 x rb_ota (filter)        rb_ota (replica)
+ibias 10 uA -> rb_bias --ib--> 4 x rb_ota (filter)        rb_rep (replica)
                 |  vcm, vrefp, vrefn, idac    ^ vtune           | i = gm * dV
                 v                             |                 v
              rb_dac (rppd string) ------------+          rb_scres (C_sc, integration node)
                 ^ b[5:0], bb[5:0] at 3.3 V                      | intp, intn
-           rb_ls_up x 9 <-- code, pd_n, cal_on, clk_cal <-- rb_cal <-- rb_ls_dn <-- rb_cmp
+           rb_ls_up x 9 <-- code, pd_n, cal_on, clk_cal <-- rb_cal <-- rb_ls_dn x 2 <-- rb_cmp
+                                                      (cmp, strobe)
 inp, inn --> rb_biquad (Gm1..Gm4, C1, C2) --> outp, outn (to the ADC)
 ```
 
 | block | file | contents |
 |---|---|---|
-| rb_ota | `spice/rb_ota.spice` | triode pair M1, two drain loops (amplifier A and cascode M3), PMOS loads, CMFB pair on `cms` |
+| rb_gm | `spice/rb_gm.spice` | bias, triode pair M1, two drain loops (amplifier A and cascode M3) |
+| rb_ota | `spice/rb_ota.spice` | rb_gm with its PMOS loads and the CMFB pair on `cms` |
+| rb_rep | `spice/rb_rep.spice` | replica: rb_gm with input and output switches and sampled PMOS loads |
 | rb_biquad | `spice/rb_biquad.spice` | four rb_ota, C1 and C2 in cap_cmim per side, one rppd divider per node |
 | rb_dac | `spice/rb_dac.spice` | 64-tap geometric rppd string (2.4% steps), NMOS switch tree |
 | rb_ls_up, rb_ls_dn | `spice/rb_ls_up.spice`, `spice/rb_ls_dn.spice` | 1.2 V to 3.3 V shifter without static current, hv inverter on vddc |
-| rb_scres | `spice/rb_scres.spice` | grounded C_sc pair, reset and window phases made at 3.3 V, replica divider |
-| rb_cmp | `spice/rb_cmp.spice` | StrongARM with NMOS input pair and NOR latch |
+| rb_scres | `spice/rb_scres.spice` | grounded C_sc pair on the integration node, reset and window phases made at 3.3 V |
+| rb_cmp | `spice/rb_cmp.spice` | StrongARM with NMOS input pair, NOR latch and decision-done strobe |
 | rb_bias | `spice/rb_bias.spice` | mirrors of ibias, idac, vcm, vrefp and vrefn, power-down |
 | rb_core, rb_top | `spice/rb_core.spice`, `spice/rb_top.spice` | the analog blocks wired, and the IP with rb_cal |
 | rb_cal | `rtl/rb_cal.sv` | search, retained code, recal, pin code, clock gates |
@@ -60,6 +63,34 @@ from 462 s to 175 s of CPU. `make search-agree` runs the tt search both ways.
 | recal | in | 1.2 V | a rising edge, or a high level at the first clock edge after en, requests one search; it must be high there after a temperature change, since a retained code is valid only at the temperature where it was set |
 | ovr, code_in[5:0] | in | 1.2 V | pin code, applied in place of the search |
 | code[5:0], ready | out | 1.2 V | code in use, and high once it has latched |
+
+## Calibration
+
+The replica is a fifth transconductor core (rb_gm, shared with rb_ota) in rb_rep. Its inputs see
+vrefp and vrefn (0.3 V apart around vcm at 3.3 V) during the clock's high phase, the window, and
+its outputs then charge the integration node, which carries a grounded C_sc pair of 5.4 pF per
+side. The node returns to zero when gm = 2 f_clk C_sc, so the comparator (rb_cmp) reads whether
+gm is above or below that balance at the end of each window.
+
+The replica's own offset is cancelled in every clock period. During the low phase its inputs are
+shorted at vcm, its outputs are parted from the node, and each PMOS load is diode-connected onto
+a 1 pF hold capacitor, so that it samples exactly the current of its own side at the code of the
+coming window. In the window the loads hold that current and only gm dV reaches the node. The
+C_sc pair is precharged to vrefp and vrefn on the node itself during the low phase, so the node
+is never reset through vcm, and the comparator precharges in the same phase, so the kick of its
+large input pair lands while the capacitors are still being precharged.
+
+| phase, from the falling edge F | replica | C_sc and node | rb_cmp, rb_cal |
+|---|---|---|---|
+| F to about 35 ns | inputs at the references, outputs on the node | integrating | evaluates from about 10 ns, resolves by about 15 ns at tt |
+| about 20 ns | | | decision-done strobe, delayed three slow stages at 3.3 V: rb_cal captures the decision and sets the next trial code |
+| about 35 ns to the rising edge R | inputs at vcm, loads sampling at the new code | precharged to vrefp and vrefn | precharged |
+| R plus a few ns to F | loads held, inputs at the references | integrating | precharged |
+
+rb_cal takes eight decisions with steps of 16, 8, 4, 3, 2, 1 and 1 after the first, from code
+32, and the last one only steps down, so the search ends on the highest code below balance. C_sc
+is set half a DAC step high, so that this truncation is centred. The code latches 11 us after
+the en edge.
 
 ## Results
 
