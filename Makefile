@@ -1,7 +1,7 @@
 CONFIG := signoff/biquad.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist test logic measure signoff check job pending clean search-agree
+.PHONY: all netlist test logic measure rules layout signoff check job pending clean search-agree
 
 all: netlist
 
@@ -25,12 +25,30 @@ build/synth/rb_cal_cosim.model: build/synth/rb_cal_cosim.vvp
 logic:
 	tclsh tb/run.tcl
 
+# rb_ota drawn by its Magic script; Magic writes rppd without the EXTBlock layer, which the
+# second step adds
+layout: build/layout/rb_ota.gds
+
+build/layout/rb_ota.gds: layout/rb_ota.tcl layout/extblock.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rb_ota.tcl < /dev/null
+	klayout -b -r layout/extblock.py -rd gds=$@
+
+# the project's own check of LU.b and the wide-line spacing rules, its tests, and its run on rb_ota
+rules: build/layout/rb_ota.gds
+	tclsh tests/layout_rules.tcl
+	tclsh layout/rules.tcl build/layout/rb_ota.gds rb_ota
+
+layout-png: build/layout/rb_ota.gds
+	klayout -b -r layout/png.py -rd gds=$< -rd png=doc/rb_ota_layout.png
+
 measure:
 	tclsh tests/run.tcl
 
-test: netlist measure logic
+test: netlist measure logic rules
 
-signoff: netlist
+signoff: netlist layout
+	signoff run signoff/rb_ota.toml
 	signoff run signoff/biquad.toml
 
 pending:

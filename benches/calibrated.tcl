@@ -53,9 +53,9 @@ proc measure {dir bench code} {
 
 # the search deck and the measurement deck each draw their own mismatch at the corner's seed;
 # the difference between the two drain errors of each filter transconductor, at the same code in
-# both, must agree. The common part still settles at the end of the search, the difference is
-# the loops' mismatch.
-proc same_draw {search measure} {
+# both, must agree. The common part still settles at the end of the search, and the two sides of
+# a drawn rb_ota settle about 0.1 mV apart; different draws differ by about 1 mV.
+proc drain_difference {search measure} {
     set worst 0
     foreach gm {1 2 3 4} {
         set names [list drain_error_${gm}p_mv drain_error_${gm}n_mv]
@@ -66,10 +66,23 @@ proc same_draw {search measure} {
         set measured [expr {[dict get $measure $plus] - [dict get $measure $minus]}]
         set worst [expr {max($worst, abs($found - $measured))}]
     }
-    if {$worst > 0.1} {
+    return $worst
+}
+
+proc same_draw {search measure {limit 0.3}} {
+    set worst [drain_difference $search $measure]
+    if {$worst > $limit} {
         error "the search and the measurement at its code drew different mismatch: drain error differences differ by up to $worst mV"
     }
     return $worst
+}
+
+# a mismatch sample reads the kit's mismatch libraries
+proc mismatch_run {} {
+    set fd [open $::env(SIGNOFF_HEADER)]
+    set header [read $fd]
+    close $fd
+    return [regexp -nocase {_mismatch\M} $header]
 }
 
 proc main {bench} {
@@ -82,7 +95,11 @@ proc main {bench} {
         noise {out_uvrms}}
     ngspice::require $figures [dict get $wanted $bench]
     if {$bench in {cal cal_cells}} {
-        puts "draw_difference_mv = [same_draw $found $figures]"
+        if {[mismatch_run]} {
+            puts "draw_difference_mv = [same_draw $found $figures]"
+        } else {
+            puts "draw_difference_mv = [drain_difference $found $figures]"
+        }
     }
     puts "code = $code"
     puts "search_attempt = [dict get $found search_attempt]"

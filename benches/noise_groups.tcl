@@ -9,6 +9,7 @@ namespace eval noise_groups {
         {loop A input pairs} {^xin[pn][12]$}
         {loop A sinks} {^xsink[pn][12]$}
         {loop A mirror} {^xmir[pn][12]$}
+        {loop A zero resistors} {^xrz[pn]$}
         {loop A fold cascodes} {^xcas[pn][12]$}
         {loop A tail} {^xtail[pn]$}
         {M3 cascodes} {^xm3[pn]$}

@@ -4,7 +4,9 @@ power-down current of both rails with the clock running
 .include build/synth/rb_cal.spice
 .include benches/supplies.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-3 rshunt=1e10
+* rshunt gives every node a path to ground; at 1e10 its 0.2 nA a node summed to about 0.66 uA on
+* vdda, three tenths of the limit, so it is set where it stays under a nanoampere in all
+.options method=gear reltol=1e-3 rshunt=1e14
 
 * reset released, en held low
 vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})

@@ -132,9 +132,45 @@ proc reg::break_ota {cells} {
     return $text
 }
 
+# an extracted rb_ota is flat: its cascode is the one device with drain outp and gate xgm_gatep
+proc reg::break_flat {cells} {
+    lassign [subckt $cells rb_ota] ports body
+    set hits 0
+    set others 0
+    set out [list]
+    foreach line $body {
+        set words [split $line]
+        if {[string tolower [string index $line 0]] in {x m}
+                && [string equal -nocase [lindex $words 1] outp]
+                && [string equal -nocase [lindex $words 2] xgm_gatep]} {
+            lset words 2 loop_gate
+            incr hits
+        } elseif {[lsearch -exact -nocase [lrange $words 1 end] xgm_gatep] >= 0} {
+            incr others
+        }
+        lappend out [join $words]
+    }
+    if {$hits != 1} {
+        error "expected one device with drain outp and gate xgm_gatep in rb_ota, found $hits"
+    }
+    if {!$others} {
+        error "nothing in rb_ota drives xgm_gatep besides the cascode"
+    }
+    return [list [format_subckt rb_ota_loop [concat $ports xgm_gatep loop_gate] $out]]
+}
+
+# rb_ota_loop from the schematic, where rb_ota holds rb_gm, or from a flat extraction
+proc reg::break_any {cells} {
+    lassign [subckt $cells rb_ota] ports body
+    if {[llength [lsearch -all -nocase -regexp $body {\srb_gm(\s|$)}]]} {
+        return [break_ota $cells]
+    }
+    return [break_flat $cells]
+}
+
 # the same, with a copy of rb_biquad that uses it for the instance xgm2 alone
 proc reg::break_loop {cells biquad} {
-    set text [break_ota $cells]
+    set text [break_any $cells]
     lassign [subckt $biquad rb_biquad] ports body
     set xgm2 [lsearch -all -inline -nocase -regexp $body {^xgm2 }]
     if {[llength $xgm2] != 1} {

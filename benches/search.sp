@@ -42,13 +42,17 @@ echo "fig code = $&code"
 echo "fig ready = $&ready_end"
 echo "fig t_ready_us = $&t_ready_us"
 
-* drain errors of the filter's eight loops at the end, against the measurement deck at the same
-* code, which shows that both drew the same mismatch
+* drain errors of the filter's eight loops against the measurement deck at the same code, which
+* shows that both drew the same mismatch. They are read 50 ns before the latch edge R10, with
+* the final code applied since the last strobe and before the replica powers down.
+let t_drain = 0.5u + 11*clk_period - 50n
 foreach gm 1 2 3 4
   let derr_p = v(xdut.xcore.xfilt.xgm{$gm}.xgm.drainp) - v(xdut.xcore.vtune)
   let derr_n = v(xdut.xcore.xfilt.xgm{$gm}.xgm.drainn) - v(xdut.xcore.vtune)
-  let derr_p_mv = derr_p[last]*1e3
-  let derr_n_mv = derr_n[last]*1e3
+  meas tran derr_p_at find derr_p at=$&t_drain
+  meas tran derr_n_at find derr_n at=$&t_drain
+  let derr_p_mv = derr_p_at*1e3
+  let derr_n_mv = derr_n_at*1e3
   echo "fig drain_error_{$gm}p_mv = $&derr_p_mv"
   echo "fig drain_error_{$gm}n_mv = $&derr_n_mv"
 end

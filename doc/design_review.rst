@@ -74,8 +74,8 @@ First review
        reached code; hd3 and job analyse one 20 us period after a 3 us settle.
      - Bench run times at tt and the whole CI time are recorded in the README.
 
-Status after the second whole run
----------------------------------
+Status after the second whole run, before the auto-zero
+-------------------------------------------------------
 
 The last whole CI run of this landing (schematic netlists, 2026-12-25, SIGNOFF OPEN, the run
 behind the README's table) and two runs outside CI give the following for the faults above.
@@ -148,11 +148,9 @@ run on the shortest bench that shows it, or is listed where the part is not buil
        since the triode current depends on (Vgs - Vth) / vtune. Two sides at 0.7 mV sigma give
        about 1.9% of gm, 5.7% at 3 sigma, which the budget did not hold.
      - blocks f0_mc
-     - Not built yet. Each decision should cancel the replica's offset, for example by a short
-       integration with the replica's inputs shorted and outputs crossed before the normal
-       window, and the residue and the PMOS load mismatch go into the budget.
-     - ``f0_mc`` runs 12 mismatch samples and prints the spread with the offset in place; the
-       cancellation is listed as pending.
+     - Each low phase cancels the replica's offset: its loads sample their own side's current at
+       vcm inputs and hold it through the window (R1 below).
+     - ``f0_mc`` runs 12 mismatch samples and prints the spread; ``make offset-residue``.
    * - 10
      - Gating the logic clock in power-down froze the search sequencer, so a search cut short by
        en resumed mid-way at the next enable and could latch a code far from balance with ready
@@ -180,3 +178,113 @@ run on the shortest bench that shows it, or is listed where the part is not buil
        after a temperature change.
      - Logic bench: recal at the first edge after sleep, recal held high, recal while enabled,
        recal during a search, recal under ovr.
+
+Review of the first build
+-------------------------
+
+The first transistor-level build was read as a design review, with a search waveform at tt and an
+independent set of runs, and the plan was revised where it was wrong. Each finding has the run
+named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Loop A's 4 by 1 um input pair gave about 5 mV of drain offset. In the replica a drain error
+       shifts the standing current against the small signal current, so the 12 samples spread
+       the searched f0 from -36% to +39%.
+     - blocks f0_mc
+     - The replica's loads sample their own side's current at the coming code in every low
+       phase and hold it through the window (rb_rep). Loop A is sized for 0.65 mV sigma with its
+       fold and mirror (128 by 2 um input pair, 24.1 by 30 um sinks, 1 by 9 um mirror).
+     - ``f0_mc`` (12 samples of ``cal``); ``make offset-residue`` plants 5 mV in the replica's
+       plus-side loop A; the ``offset`` bench prints the drain error and the load mismatch of
+       one rb_ota over mismatch samples.
+   * - R2
+     - The integration node was reset onto vcm while the replica's CMFB read it, so vcm swung from
+       0.7 to 3.0 V during each search.
+     - user-visible
+     - The C_sc pair sits on the node and is precharged there to vrefp and vrefn; the replica's
+       outputs are parted from the node outside the window, so nothing is ever reset through vcm.
+     - Row ``vcm_search`` of the project's own: ``enable`` prints the largest deviation of vcm
+       from its final value from the first decision window to the latch, at most 10 mV.
+   * - R3
+     - Whole-circuit transients stopped with "timestep too small" inside clock edges, and the
+       logic's transistors took three quarters of each iteration.
+     - blocks rows at two corners, and the CI aim
+     - rb_cal runs in Icarus through d_cosim in the searches, every crossing through an
+       sg13g2_buf_1 at transistor level; the power-down bench keeps the transistor cells.
+     - Every row at every corner in the CI run; ``make search-agree``; bench times in the README.
+   * - R4
+     - The code changed inside its own window, and the tt search landed one step high.
+     - margin for duty and mismatch
+     - A decision-done strobe from rb_cmp clocks the decision and the next code (V1), eight
+       decisions (V2), C_sc trimmed so the tt search lands within half a step of 500 kHz.
+     - The search deck prints the residue at the end of each window and the strobe's margin;
+       ``make sweep-ibias``, ``make sweep-clock``, ``make sweep-duty``.
+   * - R5
+     - ff_cold reached code 1.
+     - margin at ff_cold
+     - The DAC string moved five codes down (tap 0 at 58.6 mV, tap 63 at 261 mV, span 4.46).
+     - Row ``cal_code`` at every corner.
+   * - R6
+     - Matched mirrors and loads used ``m=``, so each group shared one mismatch draw.
+     - hides mismatch
+     - Every unit repeated as an instance.
+     - ``f0_mc`` after the change.
+   * - R7
+     - The drain loop's gain came from two shunt injections at nodes joined by M3's gate-source
+       capacitance, which is not the loop gain near crossover.
+     - phase margin unproven
+     - The ``reg`` bench breaks the loop at M3's gate in a copy of the cell that it writes, and
+       combines a voltage and a current injection there (Tian et al., "Striving for small-signal
+       stability", IEEE Circuits and Devices Magazine, 2001).
+     - ``reg`` at every corner; ``make reg-step`` (overshoot of a 5 mV vtune step at tt).
+   * - R8
+     - Output noise of 1,327 to 2,145 uV rms, with no breakdown.
+     - datasheet figure
+     - Reported by device group.
+     - ``make noise-groups`` at tt.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A trial code applied as soon as the comparator resolves races rb_cal's rising-edge
+       flip-flops, and a delay made of logic cells is invisible in d_cosim.
+     - blocks every calibrated row
+     - rb_cmp makes a decision-done strobe from its two outputs, delayed by three slow stages at
+       3.3 V and shifted down; it clocks the decision and the trial code in rb_cal. The DAC is
+       driven from flip-flops.
+     - ``make search-agree`` (d_cosim against transistor cells at tt); the search deck prints
+       the strobe's margin over the resolution at every corner.
+   * - V2
+     - With seven decisions the fifth had no redundancy.
+     - blocks f0_mc
+     - Eight decisions, steps 16, 8, 4, 3, 2, 1 and 1.
+     - Logic bench with the exact and the lagging comparator; ``enable`` at every corner.
+   * - V3
+     - With the loads held in the window, only a grounded C_sc holds the node's common mode.
+     - blocks the calibrated rows with a flying C_sc
+     - A grounded pair precharged about vcm, the code changed before the loads sample.
+     - The search deck prints the node's common mode at every decision, at every corner.
+
+Status after the third whole run
+--------------------------------
+
+@@STATUS@@

@@ -109,24 +109,54 @@ Search deck: latch time not found
     above half the rail, and a ready that never rises stops the run with an error.
 
 Search at ff_cold: code 1
-    At ff_cold the search ends at code 1, inside the two codes that the project's own row keeps
-    free, although f0 there is -0.41%. Cause: rppd at wcs raises every tap by about 10%, and the
-    fast, cold devices need the least vtune, so the lowest taps are used. Not fixed yet: the
-    string is to move down by a few codes, which the ss_hot search (code 53) leaves room for.
+    At ff_cold the search ended at code 1, inside the two codes that the project's own row keeps
+    free, although f0 there was -0.41%. Cause: rppd at wcs raises every tap by about 10%, and the
+    fast, cold devices need the least vtune, so the lowest taps are used. Fix: the string moved
+    five codes down (tap 0 from 66.0 to 58.6 mV), and the searches reached codes 5 (ff_cold) to
+    57 (ss_hot) before the loop A resize.
 
 Mismatch: f0 from -36% to +39%
     The 12 samples at tt spread the searched f0 from -35.7% to +39.2%, against 2.3% without
-    mismatch. Cause, as far as read from the figures: offsets in the replica and the comparator
-    read directly as gm error, the case of the second review on the replica's own offset. Not
-    fixed yet: each decision is to cancel the replica's offset.
+    mismatch. Causes: the replica's output current offset, which read as gm error, and loop A's
+    drain offset of about 6 mV per side, which moved the filter's own corner as much. The latter
+    was seen once the auto-zero was in: two samples still gave -13.4% and +8.8%, and
+    ``biquad_ac`` over 8 samples at a fixed vtune spread the filter alone by 6.1% per sigma.
+    Fix: the replica's loads sample their own current in each low phase (rb_rep), and loop A was
+    resized for about 0.5 mV of drain offset (the ``offset`` bench over 16 samples: 0.45 and
+    0.55 mV per side, from 4.9 and 6.5 mV). The filter alone then spreads by 0.65% per sigma,
+    and the 12 samples of ``f0_mc`` by -1.57% to +2.17%.
+
+Loop A: phase margin lost with long input devices
+    The first resized loop A, with input pairs of 64 by 4 um and of 16 by 16 um, left the drain
+    loop 6 and -16 degrees of margin at tt. Cause: the pair's capacitance on the fold and drain
+    nodes brought the second pole below the crossover. Fix: a 128 by 2 um pair in weak
+    inversion, a 10 by 10 um compensation capacitor and a 78 kohm rppd in series with it for a
+    zero (67.5 degrees at tt, 62.7 at ff_hot).
+
+Loop A: cm recovery past its limit with a larger tail
+    A 2.7 uA tail, tried for more gm in the pair, made the cm recovery 5.01 us at ff_cold
+    against 5 us. Cause: after an overload the large pair's tail and fold nodes, about 2 pF,
+    discharge through the difference between the sinks and the tail. Fix: a 2 uA tail, well
+    under the two 2 uA sinks (2.96 us at ff_cold).
+
+Search and measurement decks: two chips for one sample
+    The search deck and the analog-only deck that measures at the reached code are separate
+    ngspice runs, and each draws its mismatch in the order of its own devices. With rb_cal's
+    kit cells placed ahead of the analog core in rb_top, the search calibrated one draw and the
+    AC run measured another. Fix: the core is the first instance of rb_top, so both decks draw
+    the same values for it, and the cal bench fails when the differences between the two drain
+    errors of each filter transconductor disagree by more than 0.1 mV between the two decks
+    (0.03 mV at most over the 12 samples). A first form of this check compared the drain errors
+    themselves and failed at tt without mismatch by 0.41 mV, because their common part still
+    settles at the end of the search.
 
 Search at ss_cold: f0 6.2% high
-    With the logic in d_cosim the search at ss_cold completes and lands on code 16, where the
-    filter's corner is 531.1 kHz (+6.23%), just outside the 6% limit. At tt the search lands
-    on code 30, the same code as the static balance found through the pin code (``make
-    sweep-ibias`` at 10 uA), and still gives +2.30%, so that part is not the search: it is the
-    ratio between the replica's balance and the filter's corner, which a trim of C_sc at tt
-    moves. Not fixed yet: the row f0 stands in the pending list at ss_cold.
+    With the logic in d_cosim the search at ss_cold landed on code 16, where the filter's corner
+    was 531.1 kHz (+6.23%). At tt the search matched the static balance code and still gave
+    +2.30%, so that part was the ratio between the replica's balance and the filter's corner.
+    Fix: the replica's divider leak, the reset through vcm and the code changing inside its
+    window are gone, and C_sc was trimmed at tt (6.31 to 5.44 pF per side). Before the loop A
+    resize the five corners gave -2.87% (ff_cold) to +1.71% (ss_hot).
 
 Search deck: latch time printed as zero
     With the latch time taken from the first sample above half the rail, the search deck
@@ -165,3 +195,23 @@ Supply bench: window inside the search
     After the change to eight decisions the code latches 10.99 us after en, which put the end of
     the search inside the supply bench's current window (12.5 to 14.5 us). Fix: the window runs
     from 13.5 to 15.5 us.
+
+Replica: vtune kicked below ground at the latch
+    At the end of each search the replica powers down, its loop A tail falls by about 0.7 V, and
+    the large input pair on vtune kicked the shared tuning voltage from 140 mV to -26 mV, after
+    which it rang for about half a microsecond. The filter's drain loops took longer still to
+    settle in the extracted rb_ota. Fix: rb_rep takes vtune through an NMOS switch that opens two
+    slow stages before its core powers down, and holds its own side at vss while off.
+
+Power-down bench: 0.66 uA of vdda that was the simulator's
+    pdown read 2.01 uA at ff_hot against 2 uA, 0.60 uA of it on vdda, although every analog block
+    alone leaks under a nanoampere there. Cause: every integration setting of the bench library
+    sets rshunt=1e10, which puts 0.2 nA on each of some three thousand nodes. The same cause
+    explains the rise from 0.42 to 0.56 uA when the units were repeated as instances. Fix: a
+    deck that sets its own rshunt keeps it through the settings, and the power-down bench sets
+    1e14; an operating point at ff_hot then gives 6.9 nA on vdda.
+
+Wake bench: first search cut short
+    With eight decisions the search latches 11 us after en, and the wake bench dropped en 10 us
+    after it, so the first search never latched and the wake needed a full search. Fix: en stays
+    high for 12 us before the power-down.

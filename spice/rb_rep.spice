@@ -1,11 +1,21 @@
 .subckt rb_rep vrefp vrefn vcm intp intn vtune ib win winb az azb en vdda vss
 
 * core shared with the filter
-xgm gp gn outp outn vtune ib en vdda vss rb_gm
+xgm gp gn outp outn vtr ib end vdda vss rb_gm
 
 * control inverter
 xmpe enb en vdda vdda sg13_hv_pmos w=1u l=0.45u $ minimum size logic
 xmne enb en vss vss sg13_hv_nmos w=0.5u l=0.45u $ minimum size logic
+
+* vtune through a switch that opens two slow stages before the core powers down
+* the core's tail falls by about 0.7 V in power-down and its large input pair kicked the shared
+* vtune 170 mV below ground at the end of each search
+xmsv vtr en vtune vss sg13_hv_nmos w=2u l=0.45u $ vtune stays under 0.3 V, so one nmos passes it
+xmsg vtr enb vss vss sg13_hv_nmos w=0.5u l=0.5u $ small switch
+xmdp1 end1 en vdda vdda sg13_hv_pmos w=0.5u l=3u
+xmdn1 end1 en vss vss sg13_hv_nmos w=0.5u l=6u
+xmdp2 end end1 vdda vdda sg13_hv_pmos w=0.5u l=3u
+xmdn2 end end1 vss vss sg13_hv_nmos w=0.5u l=6u
 
 * inputs: references in the window, both at vcm otherwise
 xmip1 gp win vrefp vss sg13_hv_nmos w=1u l=0.45u

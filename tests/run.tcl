@@ -97,6 +97,11 @@ test ladder-options {each attempt sets the deck's options and maximum step} -bod
     ngspice::with_setting ".options method=gear\ntran 5n 12u 0 20n uic\n.end" "method=trap" 7n
 } -result ".options method=trap\ntran 5n 12u 0 7n uic\n.end"
 
+test ladder-rshunt {a deck's own rshunt survives every setting, with or without one} -body {
+    list [ngspice::with_setting ".options method=gear rshunt=1e14\nop\n.end" "method=trap rshunt=1e10 klu" ""] \
+        [ngspice::with_setting ".options method=gear rshunt=1e14\nop\n.end" "method=trap" ""]
+} -result [list ".options method=trap rshunt=1e14 klu\nop\n.end" ".options method=trap rshunt=1e14\nop\n.end"]
+
 test ladder-no-step {an ac deck keeps its lines when no maximum step is given} -body {
     ngspice::with_setting ".options method=gear\nac dec 200 1k 10meg\n.end" "method=trap" ""
 } -result ".options method=trap\nac dec 200 1k 10meg\n.end"
@@ -525,12 +530,13 @@ test same-draw-equal {equal differences give their largest change, whatever the 
         [drain_errors {1.45 -1.6 0.9 0.7 -0.3 1.5 0.4 2.6}]]
 } -result 0.05
 
-test same-draw-differ {one loop off by 0.3 mV, in either deck, fails} -setup {
+test same-draw-differ {one loop off by 0.6 mV, in either deck, fails; 0.2 mV passes} -setup {
     source benches/calibrated.tcl
 } -body {
-    list [catch {same_draw [drain_errors {1 1 1 1 1 1 1 1}] [drain_errors {1 1 1 1 1 1.3 1 1}]} message] \
-        [catch {same_draw [drain_errors {1 1 1 1 1 1.3 1 1}] [drain_errors {1 1 1 1 1 1 1 1}]}]
-} -result {1 1}
+    list [catch {same_draw [drain_errors {1 1 1 1 1 1 1 1}] [drain_errors {1 1 1 1 1 1.6 1 1}]} message] \
+        [catch {same_draw [drain_errors {1 1 1 1 1 1.6 1 1}] [drain_errors {1 1 1 1 1 1 1 1}]}] \
+        [catch {same_draw [drain_errors {1 1 1 1 1 1.2 1 1}] [drain_errors {1 1 1 1 1 1 1 1}]}]
+} -result {1 1 0}
 
 test same-draw-missing {a missing drain error fails} -setup {
     source benches/calibrated.tcl
@@ -540,12 +546,14 @@ test same-draw-missing {a missing drain error fails} -setup {
 
 # the break in a flat, extracted rb_ota
 test ota-flat-break {the cascode's gate moves to loop_gate and the drive comes out} -setup {
-    source benches/ota.tcl
+    source benches/reg.tcl
 } -body {
-    ota::break_flat {inp outp vss} {
+    reg::break_any {
+        ".subckt rb_ota inp outp vss"
         "X0 outp xgm_gatep xgm_drainp vss sg13_hv_nmos w=4u l=1u"
         "X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u"
         "C0 xgm_gatep vss 1.2f"
+        ".ends"
     }
 } -result {{.subckt rb_ota_loop inp outp vss xgm_gatep loop_gate
 X0 outp loop_gate xgm_drainp vss sg13_hv_nmos w=4u l=1u
@@ -554,10 +562,28 @@ C0 xgm_gatep vss 1.2f
 .ends rb_ota_loop}}
 
 test ota-flat-missing {no cascode on xgm_gatep fails} -setup {
-    source benches/ota.tcl
+    source benches/reg.tcl
 } -body {
-    ota::break_flat {inp outp vss} {"X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u"}
+    reg::break_any {".subckt rb_ota inp outp vss" "X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u" ".ends"}
 } -returnCodes error -result {expected one device with drain outp and gate xgm_gatep in rb_ota, found 0}
+
+# decks probe xgm.drainp in a schematic rb_ota and xgm_drainp in an extracted, flat one
+test flat-ota {an rb_ota without an rb_gm instance is flat, whatever follows it} -body {
+    list [ngspice::flat_ota tests/cases/ota_flat.spice] [ngspice::flat_ota tests/cases/ota_hier.spice] \
+        [ngspice::flat_ota tests/cases/cells_none.spice]
+} -result {1 0 0}
+
+test mismatch-run {a header with the kit's mismatch libraries marks a sample} -setup {
+    source benches/calibrated.tcl
+    set saved [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}]
+} -body {
+    set ::env(SIGNOFF_HEADER) tests/cases/header_mismatch.spice
+    set sample [mismatch_run]
+    set ::env(SIGNOFF_HEADER) tests/cases/header_plain.spice
+    list $sample [mismatch_run]
+} -cleanup {
+    set ::env(SIGNOFF_HEADER) $saved
+} -result {1 0}
 
 cleanupTests
 puts "$passed passed, $failed failed"

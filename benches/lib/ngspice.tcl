@@ -58,6 +58,27 @@ proc ngspice::spiceinit {dir} {
     close $fd
 }
 
+# whether the netlist holds an rb_ota with no rb_gm instance in it
+proc ngspice::flat_ota {netlist} {
+    set fd [open $netlist]
+    set text [read $fd]
+    close $fd
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "rb_ota"}]
+            incr found $inside
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index [lindex $words 0] 0] eq "x" && [lindex $words end] eq "rb_gm"} {
+            return 0
+        }
+    }
+    return [expr {$found > 0}]
+}
+
 # a deck body is a plain deck: its title line is replaced, the corner's header, the leaf
 # cells, the kit's standard cells and the given parameters go in front of the rest
 proc ngspice::compose {dir name body params} {
@@ -77,6 +98,11 @@ proc ngspice::compose {dir name body params} {
         if {![regexp -nocase -line "^\\s*\\.param\\M.*\\m${param}\\s*=" $header]} {
             lappend out ".param $param=$value"
         }
+    }
+
+    # an extracted rb_ota is flat, and its inner net xgm/drainp is named xgm_drainp
+    if {[flat_ota $::env(SIGNOFF_NETLIST)]} {
+        set lines [lmap line $lines {string map {xgm.drain xgm_drain} $line}]
     }
 
     lappend out ".include $::env(SIGNOFF_NETLIST)"
@@ -155,6 +181,12 @@ proc ngspice::with_setting {text options tmax} {
     set found_tran 0
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.options\s} $line]} {
+            # a deck that sets its own rshunt keeps it: the power-down bench measures nanoamperes
+            if {[regexp -nocase {\mrshunt=(\S+)} $line -> own]} {
+                if {![regsub -nocase {\mrshunt=\S+} $options "rshunt=$own" options]} {
+                    append options " rshunt=$own"
+                }
+            }
             lappend out ".options $options"
             incr found_options
         } elseif {$tmax ne "" && [regexp -nocase {^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> step stop start max rest]} {
