@@ -1,5 +1,6 @@
 rb_dac tap voltages, monotonicity and settling
-.param tslot=200n trise=1n
+.param tslot=100n trise=1n
+.csparam slot={tslot}
 vdda vdda 0 {vdd}
 vddc vddc 0 {vddc}
 ven en 0 {vdd}
@@ -28,11 +29,11 @@ xcload vtune 0 cparasitic c=150f
 .control
 set num_threads=1
 save v(vtune)
-tran 0.2n 12.8u
+tran 0.2n 6.4u
 let tv = vector(64)
 let k = 0
 while k < 64
-  let tk = (k + 0.95) * 200n
+  let tk = (k + 0.95) * slot
   meas tran vk find v(vtune) at=$&tk
   let tv[k] = vk
   let k = k + 1
@@ -51,8 +52,10 @@ let vtune63_mv = 1000 * tv[63]
 
 * settling of the msb step, code 31 to 32, every switch of the tree changes
 let vth = tv[31] + 0.632 * (tv[32] - tv[31])
-meas tran tcross when v(vtune)=$&vth rise=1 from=6.4u to=6.6u
-let tau_ns = (tcross - 32 * 200n - 0.5n) * 1e9
+let t_msb = 32 * slot
+let t_msb_end = t_msb + slot
+meas tran tcross when v(vtune)=$&vth rise=1 from=$&t_msb to=$&t_msb_end
+let tau_ns = (tcross - t_msb - 0.5n) * 1e9
 echo "span_ratio = $&span_ratio"
 echo "max_step_pct = $&max_step_pct"
 echo "min_step_pct = $&min_step_pct"
