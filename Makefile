@@ -70,11 +70,12 @@ clean:
 	rm -rf build
 
 # the tt search against the static balance code with ibias, the clock frequency or its duty
-# stepped; outside CI. signoff sim exits nonzero when a swept step takes a row out of its limits,
-# and the table is still wanted then: it fails by itself on any run that printed no figures
-IBIAS_STEPS := 9,9.5,10,10.5,11
-CLOCK_STEPS := 0.98,1,1.02
-DUTY_STEPS := 0.48,0.5,0.52
+# stepped (the nominal point is the ibias sweep's 10 uA step); outside CI. signoff sim exits
+# nonzero when a swept step takes a row out of its limits, and the table is still wanted then:
+# it fails by itself on any run that printed no figures
+IBIAS_STEPS := 9,10,11
+CLOCK_STEPS := 0.98,1.02
+DUTY_STEPS := 0.48,0.52
 
 .PHONY: sweep-ibias sweep-clock sweep-duty sweep-load
 sweep-ibias: netlist

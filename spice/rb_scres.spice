@@ -69,8 +69,8 @@ xmpb4 win winb vdda vdda sg13_hv_pmos w=4u l=0.45u
 xmnb4 win winb vss vss sg13_hv_nmos w=2u l=0.45u
 
 * sampling capacitors, a grounded pair on the integration node
-xca intp vss cap_cmim w=60.1u l=60.1u
-xcb intn vss cap_cmim w=60.1u l=60.1u
+xca intp vss cap_cmim w=59.8u l=59.8u
+xcb intn vss cap_cmim w=59.8u l=59.8u
 
 * precharge to the references
 xmsa1 intp rstp vrefp vss sg13_hv_nmos w=4u l=0.45u

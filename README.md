@@ -195,28 +195,32 @@ code 37 must read back as 37 (reversed bits would read 41), and pd_n must follow
 
 ## Runs outside CI
 
-`make sweep-ibias` runs the tt search with ibias at 9, 9.25, 9.5, 9.75 and 10 uA against the
-static balance code: the `balance` bench holds the core at a pin code with the search's clock and
-phases, and finds by bisection the highest code at which the comparator still says up in the last
-of three windows. Run once on 2026-12-25 (schematic, 5 runs at a time, 11.7 minutes, 55 minutes of
-CPU), before the bias and load units were repeated as instances:
+Each of these was run once on 2026-12-25 on the schematic netlists, before rb_ota was drawn,
+unless it says otherwise.
 
-| ibias (uA) | searched code | f0_err_pct | balance code | searched less balance | steady |
-|---|---|---|---|---|---|
-| 9.00 | 34 | +1.96 | 35 | -1 | no |
-| 9.25 | 33 | +2.15 | 33 | 0 | yes |
-| 9.50 | 33 | +4.88 | 32 | +1 | no |
-| 9.75 | 31 | +2.31 | 31 | 0 | no |
-| 10.00 | 30 | +2.30 | 30 | 0 | no |
+`make search-agree` runs the tt search with rb_cal in d_cosim and as transistor cells. Both land
+on code 34 and give 501.17 kHz (Q 0.712); the strobe comes 8.7 and 9.0 ns after the
+comparator resolves.
 
-The search lands within one code of the static balance at every step. "steady" says whether the
-decisions at the balance code and the code above it held over the three windows. In four steps
-they did not: one code next to balance, with a residue of 1.8 to 6.9 mV, said up in one or two of
-its three windows. The step at 9.5 uA ends one code high, which costs 2.4% of f0.
+`make offset-residue` plants a 5 mV source in series with the input of the replica's plus-side
+loop A, in a bench copy of the cells, and reads the static residue at the pin code 34: 10.75 mV
+without it, 15.92 mV with it, and 3.62 mV at code 35, so the offset that the auto-zero leaves
+moves the balance by 0.73 of a code, 1.7% of gm. That is the drain error's gm term (5 mV on one
+side at 147 mV of vtune); the standing-current term, about 15% of gm for the same offset, is
+cancelled.
 
-`make search-agree` runs the tt search with rb_cal in d_cosim and as transistor cells. Run once on
-2026-12-25 (schematic, two runs at a time, before the units were repeated as instances): both land on code 30 and give 511.48 kHz, Q 0.705, in
-150 s and 558 s of wall time.
+`make reg-step` steps vtune by 5 mV at tt and reads the overshoot of gm2's drain: 6.9%, which a
+second-order loop would give at 62.2 degrees of phase margin, against 67.5 degrees from the
+broken loop. The vtune input adds poles and zeros of its own to the step.
+
+`make noise-groups` gives the output noise of rb_biquad at vtune 140 mV at tt from .noise,
+as an estimate, by device group: 658 uV rms in all, of which loop A's input pairs 436, its sinks
+352, its mirrors 162, M1 215 and the PMOS loads 215 (root-sum-square parts; shares of the power
+44%, 29%, 6%, 11% and 11%). gm2 carries 35% of it. Loop A's noise reaches the output as its
+offset does, multiplied by (Vgs - Vth)/vtune of M1, so a quieter loop A or a larger vtune range
+would lower it. The first build's loop A gave 1,366 uV at the same point.
+
+@@SWEEPS@@
 
 ## Documents
 
