@@ -92,6 +92,32 @@ rb_cal takes eight decisions with steps of 16, 8, 4, 3, 2, 1 and 1 after the fir
 is set half a DAC step high, so that this truncation is centred. The code latches 11 us after
 the en edge.
 
+## Layout
+
+rb_ota is drawn by `layout/rb_ota.tcl`, a Magic script that places the kit's device generators in
+four rows, each device in its own guard ring, and wires every terminal on Metal3 to one Metal4
+track per net, with Metal5 trunks for the ports at the left edge. The triode pair M1 is ten
+fingers of 0.7 by 5 um in the order dummy, A A, B B, B B, A A, dummy. Loop A's input pairs are
+interdigitated ABAB BABA with end dummies, each side in an NWell tied to its own tail, and the
+PMOS loads alternate outp and outn by pairs of fingers. The zero resistors are six 25 um rppd
+segments each. Magic writes rppd without the EXTBlock layer, which `layout/extblock.py` adds
+inside each resistor cell. `make layout` writes `build/layout/rb_ota.gds` (17,882 um^2,
+157.0 by 113.9 um).
+
+![rb_ota layout](doc/rb_ota_layout.png)
+
+`signoff run signoff/rb_ota.toml` checks it with the kit's KLayout deck, matches it with netgen,
+extracts its capacitance (1,988 fF of wiring) and runs the bench `ota` on the extracted block at
+five corners, which breaks the drain loop at M3's gate with node 2's load (reg_pm 60.7 to 63.5
+degrees); it ended SIGNOFF PASS on 2026-12-25. One planted slip in the script,
+`tests/faults/ota_well_tie.patch`, ties the minus pair's well to the plus pair's tail, and lvs
+must fail on it. `make rules` runs the project's own check of LU.b and the wide-line spacing rules
+(M1.e, M1.f, M2.e to M5.f, TM2.bR) on the GDS, a KLayout script without shielding, with its own
+tests that plant one violation of each rule; rb_ota has none. Every whole-circuit bench of
+`signoff/biquad.toml` simulates the extracted rb_ota. The extraction adds about 0.7 pF to node 1
+and 0.55 pF to node 2, so C1 and C2 were shrunk until rb_biquad at a fixed vtune came back within
+0.2% of the schematic's corner frequency.
+
 ## Results
 
 All figures below come from the schematic netlists (no block is drawn yet), from the one whole CI
