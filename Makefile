@@ -121,4 +121,4 @@ CROSSINGS := ss_cold_high,ff_hot_low,tt_res_wcs,tt_res_bcs,tt_cap_wcs,tt_cap_bcs
 .PHONY: crossings
 crossings: netlist
 	signoff sim signoff/crossings.toml cal dac reg cmfb cmlatch --corner $(CROSSINGS) --samples 0 \
-		-j 4 --out build/crossings
+		-j 6 --out build/crossings

@@ -287,4 +287,32 @@ Review of the revised plan
 Status after the third whole run
 --------------------------------
 
-@@STATUS@@
+The CI run of this landing (2026-12-25, SIGNOFF OPEN, the extracted rb_ota in every bench, the
+run behind the README's table) and the runs outside CI named in the README give the following.
+
+R1: ``f0_mc`` reads -2.29% to +2.42% at 3 sigma about the mean, the samples -1.36% to +1.54%
+(59.1% at 3 sigma before the auto-zero). The ``offset`` bench over 16 samples at tt gives 0.45 and
+0.55 mV of drain offset per side (4.9 and 6.5 mV before). ``make offset-residue`` at code 34 moves
+the residue by 5.18 mV for a planted 5 mV, 0.73 of a code or 1.7% of gm, which is the gm term
+alone. The loads' mismatch stays at 4.4% of the signal per sigma against 1% and is pending.
+R2: vcm deviates by at most 1.79 mV from its final value during the search (ff_cold). R3: every
+row prints a figure at every corner; start-up needed the third integration setting at ss_cold
+and ff_cold. ``make search-agree`` gives code 34 and 501.17 kHz both ways at tt (schematic, before
+the drawn rb_ota). The CI took 45.8 minutes and about 297 CPU minutes, over its aim. R4: the tt
+search lands on code 34, +0.24%, within half a step; ``make sweep-ibias``, ``sweep-clock`` and
+``sweep-duty`` land on the static balance code at every step (README). R5: codes 5 (ff_cold) to
+57 (ss_hot). R6: done in the last landing; ``f0_mc`` above. R7: the broken loop gives 61.1 to 64.0
+degrees in the biquad and 60.7 to 63.5 on rb_ota alone (extracted), and ``make reg-step`` an
+overshoot of 6.9% at tt (62.2 degrees in a second-order reading, schematic). R8: ``make
+noise-groups`` (README); loop A's input pairs and sinks make 73% of the noise power.
+
+V1: the strobe comes at least 5.9 ns after the resolution (ff_cold) and at most 29 ns after the
+falling edge (ss_hot); ``make search-agree`` above. V2: the logic bench passes with the exact and
+the lagging comparator; enable is at most 11.22 us. V3: the node's common mode at the decisions
+stays within 60 mV of vcm at every corner (1.46 to 1.51 V at ss_hot, with vcm at 1.50 V, and
+1.80 to 1.86 V at ff_cold, with vcm at 1.80 V).
+
+First review, fault 2: ``make sweep-load`` gives 22.76 and 23.14 dB of rejection at 0.9 and
+1.1 pF per side. Fault 3: ``f0_mc`` above, and ``make sweep-clock`` at 0.98 and 1.02 MHz lands on
+the balance code, -2.33% and +2.87%. Fault 4: ``make sweep-ibias`` at 9, 10 and 11 uA, on the
+balance code at each step.

@@ -215,3 +215,15 @@ Wake bench: first search cut short
     With eight decisions the search latches 11 us after en, and the wake bench dropped en 10 us
     after it, so the first search never latched and the wake needed a full search. Fix: en stays
     high for 12 us before the power-down.
+
+Drawn rb_ota: f0 11% low, then a wider corner spread
+    With the extracted rb_ota in every filter transconductor, the tt search still landed on code
+    34 but the corner fell to 445 kHz (-11%) and Q rose to 0.751. Cause: the drawn block adds
+    about 0.7 pF to node 1 and 0.55 pF to node 2 that the replica, whose core stays a schematic,
+    does not see. Fix: C1 from 38.3 to 31.9 um and C2 from 50.9 to 47.1 um a side, found from
+    three runs of ``biquad_ac`` at a fixed vtune (within 0.2% of the schematic's corner and Q).
+    With that, the searched corners read +0.24% (tt), +4.86% (ss_cold), +6.63% (ss_hot), -4.80%
+    (ff_cold) and -0.85% (ff_hot). The spread had been 4.6% with the first loop A and 8.0% with
+    the resized one on the schematic; the drawn block's capacitance, about a third of each node
+    and not cmim, tracks the cmim corners only in part. C_sc was trimmed from 60.1 to 59.8 um a
+    side, which moved ss_hot to code 57 (+3.97%) and left tt on code 34 (+0.24%).

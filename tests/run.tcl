@@ -468,12 +468,31 @@ test noise-leaf {instance, transconductor and group of a device} -setup {
     }
 } -result {{xsinkp1 xgm2 {loop A sinks}} {xloadn_4 xgm3 {PMOS loads}} {xr2p filter {rppd dividers}} {rsp top {source and vcm resistors}}}
 
+# an ascii raw file of two points, written here, and the same cut inside its second point
+proc noise_raw_case {path kept} {
+    set lines {
+        "Title: noise case" "Date: today" "Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz"
+        "Flags: real" "No. Variables: 3" "No. Points: 2" "Variables:"
+        "\t0\tfrequency\tfrequency grid=3" "\t1\tonoise_spectrum\tvoltage^2-density"
+        "\t2\tonoise_rsp\tvoltage^2-density" "Values:"
+    }
+    set values {
+        " 0\t1.000000000000000e+03" "\t2.0e-12" "\t2.0e-12" ""
+        " 1\t1.000000000000000e+04" "\t2.0e-12" "\t2.0e-12" ""
+    }
+    file mkdir build/tests
+    set fd [open $path w]
+    puts $fd [subst [join [concat $lines [lrange $values 0 [expr {$kept - 1}]]] \n]]
+    close $fd
+    return $path
+}
+
 test noise-raw {an ascii raw file reads back, and one cut short fails} -setup {
     source benches/noise_groups.tcl
 } -body {
-    list [noise_groups::read_raw tests/cases/noise_flat.raw] \
-        [catch {noise_groups::read_raw tests/cases/noise_short.raw} message] $message
-} -result {{frequency {1.000000000000000e+03 1.000000000000000e+04} onoise_spectrum {2.0e-12 2.0e-12} onoise_rsp {2.0e-12 2.0e-12}} 1 {tests/cases/noise_short.raw holds 6 words for 2 points of 3 vectors}}
+    list [noise_groups::read_raw [noise_raw_case build/tests/noise_flat.raw 8]] \
+        [catch {noise_groups::read_raw [noise_raw_case build/tests/noise_short.raw 5]} message] $message
+} -result {{frequency {1.000000000000000e+03 1.000000000000000e+04} onoise_spectrum {2.0e-12 2.0e-12} onoise_rsp {2.0e-12 2.0e-12}} 1 {build/tests/noise_short.raw holds 6 words for 2 points of 3 vectors}}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

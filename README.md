@@ -120,68 +120,68 @@ and 0.55 pF to node 2, so C1 and C2 were shrunk until rb_biquad at a fixed vtune
 
 ## Results
 
-All figures below come from the schematic netlists (no block is drawn yet), from the one whole CI
-run of this landing (`bash .ci/run` in a clean clone with an empty HOME, on 2026-12-25, the
-last of three that day, `signoff run signoff/biquad.toml`, verdict SIGNOFF OPEN), five corners and 12 mismatch samples at
-tt. Every row prints a figure at every corner that the specification asks for.
+All figures below come from the one whole CI run of this landing (`bash .ci/run` in a clean clone
+with an empty HOME, on 2026-12-25, `signoff run signoff/biquad.toml`, verdict SIGNOFF OPEN), at
+five corners and 12 mismatch samples at tt. rb_ota is its extracted layout in every bench (its
+drain loop also on the block alone, `signoff run signoff/rb_ota.toml`, SIGNOFF PASS); every other
+block is its schematic, which is why signoff labels the rows "on the schematic". Every row prints a
+figure at every corner that the specification asks for.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +2.35 | +6.28 | +4.22 | -0.35 | -1.93 | pending: ss_cold is 0.28% out |
-| cal_code, cal.code | 2 to 61 | 30 | 16 | 53 | 1 | 40 | pending: ff_cold reaches code 1 |
-| f0_mc, cal.f0_err_pct, 12 samples | ±6 at 3 sigma | 59.1 at 3 sigma (samples -25.8 to +25.0) | | | | | pending: the replica offset is not cancelled |
-| hd3, hd3.hd3_dbc (dBc) | -44 (stretch -50) | -72.2 | -66.8 | -73.1 | -68.5 | -75.0 | met |
-| enable, enable.t_settle_us (us) | 15 | 10.63 | 11.45 | 9.99 | 10.88 | 10.92 | met |
-| wake, wake.t_settle_us (us) | 5 | 2.99 | 2.99 | 2.99 | 2.99 | 2.99 | met |
-| startup, startup.t_settle_us (us) | 15 | 10.57 | 10.96 | 9.50 | 10.39 | 10.45 | met |
-| supply, supply.idd_ua (uA) | 330 | 302.3 | | | | | met |
-| powerdown, pdown.ipd_ua (uA) | 2 | | | | | 1.99 | met, 0.7% margin (1.42 of it on vddc) |
+| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +0.24 | +2.30 | +3.97 | -4.80 | -0.85 | met; the stretch is missed at ss_hot and ff_cold |
+| cal_code, cal.code | 2 to 61 | 34 | 19 | 57 | 5 | 45 | met |
+| f0_mc, cal.f0_err_pct, 12 samples | ±6 at 3 sigma | -2.29 to +2.42 at 3 sigma (samples -1.36 to +1.54) | | | | | met |
+| hd3, hd3.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 | -67.7 | -74.4 | -69.2 | -75.6 | met |
+| enable, enable.t_settle_us (us) | 15 | 10.99 | 10.99 | 10.99 | 10.99 | 11.22 | met |
+| vcm_search, enable.vcm_dev_mv (mV) | 10 | 1.38 | 1.08 | 0.77 | 1.79 | 1.74 | met |
+| wake, wake.t_settle_us (us) | 5 | 3.80 | 3.60 | 3.13 | 3.94 | 3.65 | met |
+| startup, startup.t_settle_us (us) | 15 | 10.50 | 10.50 | 10.50 | 10.50 | 10.74 | met |
+| supply, supply.idd_ua (uA) | 330 | 228.9 | | | | | met |
+| powerdown, pdown.ipd_ua (uA) | 2 | | | | | 1.26 | met (0.007 of it on vdda) |
 | dac_span, dac.span_ratio | at least 3 | 4.46 | 4.45 | 4.47 | 4.45 | 4.47 | met |
-| job_tt, job, job.reject_db (dB) | at least 20 | 23.23 | 22.82 | 22.94 | 23.68 | 23.70 | met |
-| reg_pm, reg.pm_deg | at least 45 | 71.8 | 71.6 | 73.7 | 69.4 | 71.4 | met |
-| cmfb_pm, cmfb.pm_deg | at least 45 | 63.6 | 68.3 | 59.8 | 76.9 | 59.9 | met |
-| cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.53 | 1.57 | 1.57 | 2.74 | 1.48 | met |
-| noise, noise.out_uvrms (uV), estimate from .noise | reported | 1327 | 1066 | 815 | 2145 | 1604 | gates nothing |
+| job_tt, job, job.reject_db (dB) | at least 20 | 22.96 | 22.68 | 22.24 | 23.92 | 23.05 | met |
+| reg_pm, reg.pm_deg | at least 45 | 62.5 | 64.0 | 61.5 | 63.3 | 61.1 | met |
+| cmfb_pm, cmfb.pm_deg | at least 45 | 57.3 | 60.5 | 51.6 | 70.3 | 55.5 | met |
+| cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.89 | 2.95 | 1.76 | 3.16 | 2.26 | met |
+| noise, noise.out_uvrms (uV), estimate from .noise | reported | 674 | 520 | 472 | 960 | 837 | gates nothing |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
 | model, flow_drc, flow_setup, flow_hold | | | | | | | not built yet, pending |
 
-At tt the search lands on code 30, where the AC run of the analog core gives 511.8 kHz and
-Q 0.705. rb_biquad alone at vtune 140 mV gives 499.9 kHz and Q 0.706 (bench
-`biquad_ac`, run once with `signoff sim` at tt; no row uses it, so `signoff run` leaves it out).
-The static balance code found through the pin code is also 30 at tt (`make sweep-ibias`, below),
-so the +2.3% at tt is the ratio between the replica's balance and the filter's corner, not the
-search. The mismatch samples spread f0 far beyond the budget, which matches the second review's
-case on the replica's own offset, still open. The samples differ from run to run as the
-netlist changes, since the draw follows the order of the devices: -35.7% to +39.2% in the first
-landing, -10.8% to +50.5% (64.4% at 3 sigma) once most logic cells ran in Icarus, and the figures
-above once the bias and load units of rb_bias and rb_ota were repeated as instances in place of
-`m=`, each with its own draw.
-
-Repeating those units also raised pdown's vdda part from 0.42 to 0.56 uA (1.85 to 1.99 uA in
-all) and moved f0 at tt by 0.05%, and the ff_hot search now ends on code 40 in place of 41
-(f0 -1.93% in place of +0.58%). One off pmos with `m=5` and five repeated ones leak the same to
-within 1e-4 in a short check at ff and 85 C, so the rise lies in how some node settles in
-power-down; it is not traced yet.
+At tt the search lands on code 34 with the corner at 501.2 kHz and Q 0.711. The strobe comes at
+least 5.9 ns after the comparator resolves (ff_cold) and at most 29 ns after the falling edge
+(ss_hot), and the integration node's common mode at the decisions stays within 60 mV of vcm.
+The corners spread f0 from -4.80% to +3.97%, wider than the 4.6% of the first loop A on the
+schematic: the resized loop A and the drawn block's capacitance, which is not cmim, both add to
+it (`doc/failures.rst`). The mismatch samples now spread by 0.78% per sigma, since the replica's
+loads cancel its offset in every decision and loop A's drain offset is 0.45 to 0.55 mV per side.
+Start-up needed the third integration setting at ss_cold and ff_cold and the second at ff_hot;
+every other run completed in the first.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). It runs
 every bench of `signoff/biquad.toml` at the five corners and the mismatch samples, and holds each
-figure to the limits copied unchanged into `signoff/biquad.limits.toml`. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which CI prints.
+figure to the limits copied unchanged into `signoff/biquad.limits.toml`; `signoff/rb_ota.toml`
+does the same for the drawn rb_ota with `signoff/rb_ota.limits.toml`, and adds its DRC, LVS,
+extraction and planted fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending`, which CI prints.
 
 Two commands on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make job` | the whole IP at tt: its own search, then the corner frequency at the reached code (prints `code`, `f0_khz`, `f0_err_pct`), and the enable bench (prints `t_settle_us`) |
-| `bash .ci/run` | installs what is missing, builds the logic netlist, runs the measurement tests, the logic bench, `signoff run signoff/biquad.toml` whole, and prints `signoff/pending` (the same as `make check`) |
+| `bash .ci/run` | installs what is missing, builds the logic netlist and the rb_ota layout, runs the measurement tests, the logic bench, the layout rule check, `signoff run signoff/rb_ota.toml` and `signoff run signoff/biquad.toml` whole, and prints `signoff/pending` (the same as `make check`) |
 
-The whole CI run behind the table took 27.4 minutes on 8 cores (1647 s from `make check` to its
-end; `signoff run`'s spec check 1479 s, its planted fault 150 s), and 191 minutes of CPU,
-against an aim of 30 minutes. It ended SIGNOFF OPEN. The first landing's CI run, with the logic
-as transistors in every deck, took 80 minutes.
+The whole CI run behind the table took 45.8 minutes on 8 cores (2747 s from `make check` to its
+end; `signoff run`'s spec check 2576 s, its planted fault 81 s, rb_ota's whole sign-off 30 s) and
+about 297 minutes of CPU, summed over the bench folders, over both the aim of 30 minutes and the
+budget of 200 CPU minutes; it stands in `signoff/pending`. A whole-circuit run now takes about 1.7
+times as long as in the last landing, from the extracted rb_ota's four times 456 wiring
+capacitors, the eight-decision search of 12 us and the longer wake and supply decks. It ended
+SIGNOFF OPEN, and rb_ota's run SIGNOFF PASS. The last landing's CI run took 27.4 minutes and 191
+CPU minutes.
 
 ## Benches
 
@@ -190,34 +190,40 @@ measures in an analog-only deck at the reached code applied through the pin code
 (`benches/calibrated.tcl`). Sources are 1 kohm per side with 10 ns edges at 1.65 V common mode,
 the clock has 2 ns edges through 100 ohm, ibias comes from the bench's own supply, and each output
 carries 1 pF. The whole-circuit decks go through `benches/whole.tcl` and the search through
-`benches/calibrated.tcl`. Both run a deck with the first of three fixed integration settings
-(gear at reltol 1e-4 with KLU, then with Sparse, then with KLU and a 7 ns maximum step) and move
-to the next only when ngspice stops with "timestep too small" (see `doc/failures.rst`); each
-prints the attempt that completed. In the CI run of this landing, start-up needed the third
-setting at tt and ss_cold and the second at ff_cold. The analog-only runs after a
-search have two settings of their own; the second was needed by job at ss_hot. Every search
-completed in the first setting. The noise figure is an estimate from .noise at the calibrated
-code, and gates nothing.
+`benches/calibrated.tcl`. Both run a deck with the first of four fixed integration settings
+(gear at reltol 1e-4 with KLU, then with Sparse, then with KLU and a 7 ns maximum step, then at
+reltol 1e-3 with looser absolute tolerances) and move to the next only when ngspice stops with
+"timestep too small" (see `doc/failures.rst`); each prints the attempt that completed. A deck
+that sets its own rshunt keeps it through every setting. In the CI run of this landing, start-up needed the third setting at ss_cold and ff_cold and the
+second at ff_hot; every search and every other deck completed in the first. The noise figure is an
+estimate from .noise at the calibrated code, and gates nothing.
+
+The search deck also prints the residue at the end of each of its eight windows, the strobe's
+shortest margin over the comparator's resolution and its longest delay after the falling edge,
+and the integration node's common mode at the decisions. The cal bench checks that the search and
+the AC run at its code drew the same mismatch (the differences between the two drain errors of
+each filter transconductor, which only the draw sets, agree within 0.3 mV in a mismatch sample).
 
 Run times at tt in the CI run of this landing, one ngspice thread each, eight runs at a time on
 8 cores (wall time of the bench's folder, from its first file to its last, every attempt
-included):
+included), and the sum over the bench's corners and samples:
 
-| bench | time | bench | time |
-|---|---|---|---|
-| cal (search, then AC) | 177 s | enable | 199 s |
-| hd3 (search, then one 20 us period) | 245 s | wake | 215 s |
-| job (search, then two tones) | 254 s | startup (three attempts) | 282 s |
-| noise (search, then .noise) | 215 s | supply | 214 s |
-| dac | 108 s | reg, cmfb, cmlatch | 2 to 8 s |
+| bench | tt | all runs | bench | tt | all runs |
+|---|---|---|---|---|---|
+| cal (search, then AC) | 304 s | 92.4 min (17 runs) | enable | 367 s | 28.1 min |
+| hd3 (search, then one 20 us period) | 413 s | 34.4 min | wake | 375 s | 30.1 min |
+| job (search, then two tones) | 397 s | 33.9 min | startup | 343 s | 31.6 min |
+| noise (search, then .noise) | 354 s | 32.2 min | supply | 312 s | 5.2 min |
+| dac | 43 s | 3.8 min | reg, cmfb, cmlatch, pdown | 4 to 66 s | 5.4 min |
 
 The measurement scripts (`benches/meas/*.ngs`, `benches/lib/ngspice.tcl`) have their own tests,
 `make measure` (`tests/run.tcl`, inputs in `tests/cases/`). The logic has a self-checking bench
 in Icarus (`tb/tb_rb_cal.sv`, `make logic`) against a behavioural comparator, exact and lagging
 by one window, which also fails on any unknown output after reset. A short deck
 (`tests/cases/cosim_pins.sp`, in `make measure`) checks the bit order of the d_cosim view: pin
-code 37 must read back as 37 (reversed bits would read 41), and pd_n must follow en. One planted circuit fault,
-`tests/faults/dac_base_slip.patch`, must turn the dac_span row into a failure.
+code 37 must read back as 37 (reversed bits would read 41), and pd_n must follow en. One planted
+circuit fault, `tests/faults/dac_base_slip.patch`, must turn the dac_span row into a failure, and
+one planted layout slip (above) the lvs check of rb_ota.
 
 ## Runs outside CI
 
@@ -246,7 +252,30 @@ as an estimate, by device group: 658 uV rms in all, of which loop A's input pair
 offset does, multiplied by (Vgs - Vth)/vtune of M1, so a quieter loop A or a larger vtune range
 would lower it. The first build's loop A gave 1,366 uV at the same point.
 
-@@SWEEPS@@
+The sweeps below ran once on 2026-12-25 with the extracted rb_ota in place, at tt. Each step runs
+the search, the AC at the reached code and, except for the load, the `balance` bench, which holds
+the core at a pin code with the search's clock and phases and finds by bisection the highest code
+at which the comparator still says up in the last of three windows (`benches/sweep.tcl` prints
+the table). The 10 uA step is the nominal point of all three.
+
+| make target | step | searched code | f0_err_pct | balance code | steady |
+|---|---|---|---|---|---|
+| sweep-ibias | 9 uA | 38 | +0.23 | 38 | yes |
+| sweep-ibias | 10 uA | 34 | +0.24 | 34 | yes |
+| sweep-ibias | 11 uA | 30 | -0.73 | 30 | yes |
+| sweep-clock | 0.98 MHz | 33 | -2.33 | 33 | yes |
+| sweep-clock | 1.02 MHz | 35 | +2.87 | 35 | yes |
+| sweep-duty | 48% | 36 | +5.57 | 36 | yes |
+| sweep-duty | 52% | 32 | -4.84 | 32 | yes |
+
+The search lands on the static balance code at every step. The bias current moves the code and
+not f0, since vtune = idac R and gm both follow it. f0 follows the clock frequency, about 1.3%
+for each 1% within a code step, and the window is the clock's high phase, so f0 goes as 1/duty:
+each 1% of duty moves it by about 2.6%. The clock's duty must therefore stay within 50% +-0.5% to
+keep the whole ±6% line with mismatch, as the plan's budget says.
+
+`make sweep-load` runs the self-calibrated rejection at tt with 0.9 and 1.1 pF per side: 22.76 and
+23.14 dB (limit 20 dB; 23.5 dB at 1 pF in the CI run), at code 34 in both.
 
 ## Documents
 
