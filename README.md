@@ -277,6 +277,24 @@ keep the whole ±6% line with mismatch, as the plan's budget says.
 `make sweep-load` runs the self-calibrated rejection at tt with 0.9 and 1.1 pF per side: 22.76 and
 23.14 dB (limit 20 dB; 23.5 dB at 1 pF in the CI run), at code 34 in both.
 
+`make crossings` runs each block's shortest bench (cal, dac, reg, cmfb, cmlatch) at the corner
+crossings of `signoff/crossings.toml`, once on 2026-12-25 with the extracted rb_ota: ss at -40 C
+with vddc 1.08 V and vdda 3.6 V, ff at 85 C with vdda 3.0 V, and tt transistors with rppd and
+cap_cmim each at their two corners. Every block works and every row the benches feed holds there:
+
+| crossing | code | f0_err_pct | dac span | reg_pm (deg) | cmfb_pm (deg) | cm recovery (us) |
+|---|---|---|---|---|---|---|
+| ss, -40 C, vdda 3.6 V, vddc 1.08 V | 20 | +1.45 | 4.45 | 65.1 | 64.5 | 3.55 |
+| ff, 85 C, vdda 3.0 V | 43 | -2.05 | 4.47 | 60.2 | 52.7 | 1.53 |
+| tt, rppd wcs | 30 | -0.43 | 4.42 | 63.4 | 57.6 | 1.94 |
+| tt, rppd bcs | 38 | -0.01 | 4.49 | 61.5 | 56.9 | 1.85 |
+| tt, cap_cmim wcs | 38 | +3.41 | 4.46 | 63.7 | 57.3 | 2.01 |
+| tt, cap_cmim bcs | 30 | -2.34 | 4.46 | 61.2 | 57.3 | 2.16 |
+
+The cap_cmim corners move f0 by +3.4% and -2.3% against tt transistors, which is the part of
+each node that is not cmim (pending row node_parasitics). The strobe's margin over the
+comparator's resolution is at least 6.9 ns.
+
 ## Documents
 
 `doc/design_review.rst` holds the review of the plan and how each fault is covered, and
