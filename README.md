@@ -180,7 +180,9 @@ about 297 minutes of CPU, summed over the bench folders, over both the aim of 30
 budget of 200 CPU minutes; it stands in `signoff/pending`. A whole-circuit run now takes about 1.7
 times as long as in the last landing, from the extracted rb_ota's four times 456 wiring
 capacitors, the eight-decision search of 12 us and the longer wake and supply decks. It ended
-SIGNOFF OPEN, and rb_ota's run SIGNOFF PASS. The last landing's CI run took 27.4 minutes and 191
+SIGNOFF OPEN, and rb_ota's run SIGNOFF PASS. A second whole run on the last commit, which changed
+only documents, a test's inputs and the crossings configuration, gave the same figures in 46.3
+minutes. The last landing's CI run took 27.4 minutes and 191
 CPU minutes.
 
 ## Benches
