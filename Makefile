@@ -1,7 +1,7 @@
 CONFIG := signoff/biquad.toml
 export TMPDIR := /tmp
 
-.PHONY: all netlist test logic measure rules layout signoff check job pending clean search-agree
+.PHONY: all netlist test logic flow measure rules layout signoff check job pending clean search-agree
 
 all: netlist
 
@@ -25,6 +25,10 @@ build/synth/rb_cal_cosim.model: build/synth/rb_cal_cosim.vvp
 logic:
 	tclsh tb/run.tcl
 
+# rb_cal through the stock OpenROAD flow, to the final report
+flow:
+	tclsh flow/run.tcl
+
 # rb_ota drawn by its Magic script; Magic writes rppd without the EXTBlock layer, which the
 # second step adds
 layout: build/layout/rb_ota.gds
@@ -44,6 +48,7 @@ layout-png: build/layout/rb_ota.gds
 
 measure:
 	tclsh tests/run.tcl
+	tclsh tests/model.tcl
 
 test: netlist measure logic rules
 
@@ -122,3 +127,31 @@ CROSSINGS := ss_cold_high,ff_hot_low,tt_res_wcs,tt_res_bcs,tt_cap_wcs,tt_cap_bcs
 crossings: netlist
 	signoff sim signoff/crossings.toml cal dac reg cmfb cmlatch --corner $(CROSSINGS) --samples 0 \
 		-j 6 --out build/crossings
+
+# records of the real-number model, from block runs at tt; outside CI
+TEMPS := $(shell seq -s, -40 5 85),27
+MODEL_TT := build/model_blocks/spec/model_blocks/tt/model.params
+
+.PHONY: model-blocks model-temp model-hd3 model-draws
+model-blocks:
+	signoff sim $(CONFIG) model_blocks --corner tt --samples 0 --out build/model_blocks
+
+model-temp:
+	signoff sim $(CONFIG) model_blocks --corner tt --samples 0 --at temp=$(TEMPS) -j 6 \
+		--out build/model_temp
+	tclsh benches/model_sweeps.tcl temp build/model_temp
+
+model-hd3: model-blocks
+	tclsh benches/model_sweeps.tcl hd3 $(MODEL_TT) build/model_blocks/hd3_amplitude.csv
+
+model-draws: model-blocks
+	tclsh benches/model_sweeps.tcl draws $(MODEL_TT) 1000 1 build/model_blocks/search_draws.csv
+
+# the datasheet's plots: the calibrated response at the five corners and the tt search from the
+# transistor runs of the model bench, HD3 and retained-code f0 from the model; outside CI
+.PHONY: plots
+plots: netlist model-hd3 model-temp layout-png
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 \
+		--out build/plots
+	python3 doc/plots.py build/plots build/model_blocks/hd3_amplitude.csv \
+		build/model_temp/f0_temperature.csv doc

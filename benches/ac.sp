@@ -19,6 +19,10 @@ foreach gm 1 2 3 4
 end
 ac dec 200 1k 10meg
 let h = v(outp) - v(outn)
+
+* response for the datasheet's plot, in the run folder
+let gain_db = db(h)
+wrdata response.txt gain_db
 source benches/meas/f3db.ngs
 source benches/meas/qfit.ngs
 let f0_khz = f3db/1e3

@@ -38,6 +38,16 @@ end
 let t_ref = 0.51u
 source benches/meas/latch.ngs
 let ready_end = v(ready)[last] gt half
+
+* code and residue against time for the datasheet's plot, in the run folder
+let code_now = 0*time
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  let code_now = code_now + weight*(v(code$bit) gt half)
+  let weight = 2*weight
+end
+let residue_mv = (v(xdut.xcore.intp) - v(xdut.xcore.intn))*1e3
+wrdata search_trace.txt code_now residue_mv
 echo "fig code = $&code"
 echo "fig ready = $&ready_end"
 echo "fig t_ready_us = $&t_ready_us"

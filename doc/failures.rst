@@ -227,3 +227,31 @@ Drawn rb_ota: f0 11% low, then a wider corner spread
     the resized one on the schematic; the drawn block's capacitance, about a third of each node
     and not cmim, tracks the cmim corners only in part. C_sc was trimmed from 60.1 to 59.8 um a
     side, which moved ss_hot to code 57 (+3.97%) and left tt on code 34 (+0.24%).
+
+Model: node 1 has no port
+    The first node run injected a test current into node 1 by its name, which only exists inside
+    rb_biquad, so ngspice made a new, unconnected node and read a node admittance of zero. Fix:
+    node 1 is driven through Gm1 from the input, and the node admittances follow from the
+    impedances of that run and of a current into node 2, with Gm1 taken equal to Gm2 in place,
+    which then cancels.
+
+Model: f0 4.3% low, the in-place lag left out
+    With gm from rb_ota alone and the node capacitances and losses at 500 kHz, the model gave
+    480.3 kHz at code 34 at tt against 501.2 kHz from the transistors. Cause: Gm2 and Gm3 in place
+    lag by about 12 ns at 500 kHz (2.2 degrees each), which raises Q and the -3 dB frequency, and
+    their in-place gm is 0.8% below the block alone. Fix: the node run also gives the in-place
+    transconductances, and the model's Gm1 to Gm3 are gm_ratio gm / (1 + s tau_gm) from them.
+
+Model: one code above the transistors
+    With the lag in, the model's search ended on code 35 at tt against the transistors' 34 (f0
+    +2.5%). Cause: the replica's residues were read 1 ns before the falling edge, but the node
+    integrates until the replica's outputs part, and the comparator starts to evaluate 7.7 ns
+    after the edge, by which time the residue near balance has moved by about 5 mV. Fix: the
+    residues are read at the comparator's evaluation.
+
+Model: replica fit broken at ff_cold
+    The residues at codes 8, 24, 40 and 56 lie on one line within 0.12 mV at tt, but at ff_cold,
+    where the balance lies near code 5, the far codes drive the node out of its linear range and
+    the fit missed by 77 mV; the model's search ended on code 8 against 5 (f0 +3.3%). Fix: those
+    four windows only find the balance roughly, and a second run fits four codes within six of
+    it.

@@ -12,7 +12,10 @@ proc fail {message} {
 # compile
 # The kit models print one "sorry" line per ifnone timing path, which Icarus ignores, so only
 # the exit status decides.
+set params [file join $root tests cases model_typical.params]
 set sources [list \
+    [file join $root rtl rb_biquad_model.sv] \
+    [file join $root tb rb_model_params.sv] \
     [file join $root tb tb_rb_cal.sv] \
     [file join $root rtl rb_cal.sv] \
     [file join $cells sg13g2_udp.v] \
@@ -29,7 +32,7 @@ foreach line [split $log \n] {
 }
 
 # run
-if {[catch {exec vvp -n $image 2>@1} output]} {
+if {[catch {exec vvp -n $image +params=$params 2>@1} output]} {
     puts $output
     fail "simulation failed"
 }

@@ -1,6 +1,8 @@
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 
 module tb_rb_cal;
+
+  import rb_model_pkg::*;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -8,8 +10,8 @@ module tb_rb_cal;
   logic       recal = 1'b0;
   logic       ovr = 1'b0;
   logic [5:0] code_in = 6'd0;
-  logic       cmp = 1'b0;
-  logic       strobe = 1'b0;
+  wire        cmp;
+  wire        strobe;
   wire  [5:0] code;
   wire        ready;
   wire        pd_n;
@@ -18,23 +20,56 @@ module tb_rb_cal;
 
   rb_cal dut (.*);
 
-  always #500 clk = ~clk;
+  // model of the analog: DAC, replica, comparator
+  // The comparator resolves on the falling edge of the calibration clock, and the decision-done
+  // strobe follows 30 ns later and clears on the rising edge. csc_scale moves the balance code.
+  // With lag set the DAC applies the code of the previous window, as a slow vtune would.
+  rb_model_params params ();
 
-  // comparator model
-  // The latch resolves on the falling edge of the calibration clock, and the decision-done strobe
-  // follows 30 ns later and clears on the rising edge. With lag set it compares the code of the
-  // previous window, as a slow vtune would.
-  int         target = 0;
+  real        csc_scale = 1.0;
+  real        cmp_offset = 0.0;
+  real        rep_error = 0.0;
+  real        tau_vtune = 0.0;
+  real        t_window;
+  int         target = -1;
   bit         lag = 1'b0;
-  logic [5:0] seen = 6'd32;
+  logic [5:0] window_code = 6'd32;
+  logic [5:0] previous_code = 6'd32;
+  wire  [5:0] dac_code = lag ? previous_code : code;
+  real        vout;
+  real        vtune;
+  real        gm;
+  real        go;
+  real        residue;
 
-  always @(negedge clk_cal) begin
-    cmp <= lag ? (int'(seen) < target) : (int'(code) < target);
-    seen <= code;
-    #30 strobe = 1'b1;
+  rb_biquad_model model (
+    .code(dac_code), .clk_cal(clk_cal), .cmp(cmp), .strobe(strobe),
+    .run(1'b0), .vin(0.0), .vout(vout),
+    .tap(params.tap), .gm_rows(params.gm_rows), .gm_vtune(params.gm_vtune),
+    .gm_value(params.gm_value), .go_value(params.go_value),
+    .c1e(params.c1e), .c2e(params.c2e), .g1_other(params.g1_other), .g2(params.g2),
+    .gm_ratio(params.gm_ratio), .tau_gm(params.tau_gm), .a3(params.a3),
+    .csc(params.csc * csc_scale), .dv_ref(params.dv_ref), .c_int(params.c_int),
+    .t_edge(params.t_edge), .cmp_offset(cmp_offset), .rep_error(rep_error),
+    .tau_vtune(tau_vtune),
+    .vtune(vtune), .gm(gm), .go(go), .residue(residue)
+  );
+
+  always @(posedge clk_cal) begin
+    previous_code <= window_code;
+    window_code <= code;
   end
 
-  always @(posedge clk_cal) strobe = 1'b0;
+  // clock from the parameter file
+  bit  clock_on = 1'b0;
+  real high_ns;
+  real low_ns;
+
+  always begin
+    wait (clock_on);
+    #(low_ns) clk = 1'b1;
+    #(high_ns) clk = 1'b0;
+  end
 
   // edge monitor
   // Outputs are sampled 200 ns after each rising edge, and inputs change 300 ns after it. Edge 0
@@ -85,23 +120,42 @@ module tb_rb_cal;
     expect_true(pd_n === (en & rst_n), "pd_n follows en and rst_n without a clock");
   end
 
+  // static decisions of the model
+  function automatic bit up(input int tap_code);
+    return replica_residue(model.gm_at(params.tap[tap_code]), rep_error, t_window,
+                           params.csc * csc_scale, params.dv_ref, params.c_int) < cmp_offset;
+  endfunction
+
+  // highest code that steps up, 0 if none
+  function automatic int balance();
+    int highest = 0;
+
+    for (int tap_code = 0; tap_code < 64; tap_code++) if (up(tap_code)) highest = tap_code;
+    return highest;
+  endfunction
+
+  function automatic bit monotonic();
+    for (int tap_code = 1; tap_code < 64; tap_code++) if (up(tap_code) && !up(tap_code - 1)) return 1'b0;
+    return 1'b1;
+  endfunction
+
   // reference search
-  // The trial code starts at 32 and moves by the step list on each decision. The last decision
-  // steps down by one when the code is not below balance, so an exact comparator ends on
-  // target - 1 (clamped at 0).
-  function automatic int reference(input int goal, input bit slow, input int edge_index);
+  // The trial code starts at 32 and moves by the step list on each decision of the model. The
+  // last decision steps down by one when the code is not below balance, so an exact comparator
+  // ends on the highest code that steps up.
+  function automatic int reference(input bit slow, input int edge_index);
     int steps [0:6] = '{16, 8, 4, 3, 2, 1, 1};
     int trial = 32;
     int previous = 32;
     int seen_code;
-    bit up;
+    bit step_up;
 
     for (int decision = 0; decision < edge_index - 2 && decision < 8; decision++) begin
       seen_code = slow ? previous : trial;
-      up = seen_code < goal;
+      step_up = up(seen_code);
       previous = trial;
-      if (decision < 7) trial = up ? trial + steps[decision] : trial - steps[decision];
-      else if (!up) trial = trial - 1;
+      if (decision < 7) trial = step_up ? trial + steps[decision] : trial - steps[decision];
+      else if (!step_up) trial = trial - 1;
       if (trial > 63) trial = 63;
       if (trial < 0) trial = 0;
     end
@@ -112,9 +166,23 @@ module tb_rb_cal;
   task automatic expect_true(input bit ok, input string what);
     if (!ok) begin
       failures++;
-      $display("FAIL at %0t: %s (target %0d, code %0d, ready_at %0d, start_at %0d, searches %0d)",
-               $time, what, target, code, ready_at, start_at, searches);
+      $display("FAIL at %0t: %s (target %0d, csc scale %.5f, code %0d, ready_at %0d, start_at %0d, searches %0d)",
+               $time, what, target, csc_scale, code, ready_at, start_at, searches);
     end
+  endtask
+
+  // balance between goal - 1 and goal, below code 0 for goal 0 and above 63 for goal 64
+  task automatic aim(input int goal);
+    real gm_balance;
+
+    target = goal;
+    if (goal == 0) gm_balance = 0.99 * model.gm_at(params.tap[0]);
+    else if (goal == 64) gm_balance = 1.01 * model.gm_at(params.tap[63]);
+    else gm_balance = $sqrt(model.gm_at(params.tap[goal - 1]) * model.gm_at(params.tap[goal]));
+    csc_scale = (gm_balance * (1.0 + rep_error) * t_window
+                 - cmp_offset * params.c_int / params.dv_ref) / params.csc;
+    expect_true(monotonic() && balance() == (goal > 0 ? goal - 1 : 0),
+                $sformatf("balance of the model at target %0d", goal));
   endtask
 
   task automatic cycles(input int count);
@@ -156,15 +224,15 @@ module tb_rb_cal;
   endtask
 
   // a recal while enabled keeps the old code until the middle code is loaded in the second step
-  task automatic check_search(input int goal, input bit slow, input int first, input string what,
+  task automatic check_search(input bit slow, input int first, input string what,
                               input int from_edge = 0);
     expect_true(searches == 1, {what, ": exactly one search"});
     expect_true(start_at == first, {what, ": cal_on rises at the start edge"});
     expect_true(ready_at == first + 10, {what, ": ready rises ten edges after the start"});
     expect_true(cal_edges == 10, {what, ": cal_on high for ten edges"});
     for (int index = from_edge; index < 11; index++)
-      expect_true(trace[first + index] == reference(goal, slow, index), $sformatf("%s: code at edge %0d", what, index));
-    expect_true(code == reference(goal, slow, 10), {what, ": final code"});
+      expect_true(trace[first + index] == reference(slow, index), $sformatf("%s: code at edge %0d", what, index));
+    expect_true(code == reference(slow, 10), {what, ": final code"});
     expect_true(ready === 1'b1 && cal_on === 1'b0, {what, ": ready high and cal_on low after the search"});
     expect_true(dut.valid === 1'b1, {what, ": valid set"});
   endtask
@@ -177,7 +245,17 @@ module tb_rb_cal;
   endtask
 
   initial begin
-    int expected;
+    int    expected;
+    string path;
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "+params=FILE is required");
+    params.read(path);
+    cmp_offset = params.cmp_offset;
+    rep_error = params.rep_error;
+    high_ns = params.duty / params.f_clk / Nanosecond;
+    low_ns = (1.0 - params.duty) / params.f_clk / Nanosecond;
+    t_window = high_ns * Nanosecond - params.t_edge;
+    clock_on = 1'b1;
 
     // reset with outputs known
     // rst_n and en start unknown, so the asynchronous resets see a falling edge.
@@ -192,7 +270,7 @@ module tb_rb_cal;
     cycles(4);
     expect_true(dut.valid === 1'b0 && dut.code_kept == 6'd0, "rst_n clears code and valid");
     clear_counts();
-    target = 20;
+    aim(20);
     en = 1'b1;
     #1;
     expect_true(code == 6'd32, "code 32 at the en edge without a valid code");
@@ -200,17 +278,16 @@ module tb_rb_cal;
     wait_ready(40);
     cycles(2);
     check_x = 1'b0;
-    check_search(20, 1'b0, 0, "first search after reset");
+    check_search(1'b0, 0, "first search after reset");
     expect_true(cal_pulses == 10, "ten calibration clock pulses");
 
     // every target with an exact comparator
     for (int goal = 0; goal <= 64; goal++) begin
       sleep();
-      target = goal;
+      aim(goal);
       power_up(1'b1);
-      check_search(goal, 1'b0, 0, $sformatf("target %0d", goal));
-      expect_true(reference(goal, 1'b0, 10) == (goal > 0 ? goal - 1 : 0),
-                  "reference ends below balance");
+      check_search(1'b0, 0, $sformatf("target %0d", goal));
+      expect_true(reference(1'b0, 10) == balance(), "reference ends on the balance code");
     end
 
     // comparator that sees the previous window
@@ -218,20 +295,39 @@ module tb_rb_cal;
     foreach (trace[index]) trace[index] = 6'd0;
     for (int goal = 0; goal <= 64; goal += 3) begin
       sleep();
-      target = goal;
+      aim(goal);
       power_up(1'b1);
-      check_search(goal, 1'b1, 0, $sformatf("slow target %0d", goal));
+      check_search(1'b1, 0, $sformatf("slow target %0d", goal));
     end
     lag = 1'b0;
 
+    // balance of the parameter file
+    sleep();
+    csc_scale = 1.0;
+    target = -1;
+    expect_true(monotonic(), "parameter file: decisions step up only below the balance");
+    power_up(1'b1);
+    check_search(1'b0, 0, "parameter file");
+    $display("parameter file: code %0d", code);
+
+    // vtune following the DAC with a 60 ns lag
+    tau_vtune = 60e-9;
+    for (int goal = 2; goal <= 62; goal += 10) begin
+      sleep();
+      aim(goal);
+      power_up(1'b1);
+      check_search(1'b0, 0, $sformatf("vtune lag, target %0d", goal));
+    end
+    tau_vtune = 0.0;
+
     // wake with a valid code
     sleep();
-    target = 41;
+    aim(41);
     power_up(1'b1);
-    expected = 40;
-    check_search(41, 1'b0, 0, "search before wake");
+    expected = balance();
+    check_search(1'b0, 0, "search before wake");
     sleep();
-    target = 10;
+    aim(10);
     en = 1'b1;
     #1;
     expect_true(code == expected, "retained code at the en edge");
@@ -242,41 +338,41 @@ module tb_rb_cal;
 
     // recal at the first edge after sleep
     sleep();
-    target = 13;
+    aim(13);
     power_up(1'b1);
     cycles(20);
     expect_true(searches == 1, "recal at the first edge gives one search");
-    expect_true(code == 12, "recal at the first edge gives the new code");
+    expect_true(code == balance(), "recal at the first edge gives the new code");
 
     // recal held high
     sleep();
     clear_counts();
-    target = 50;
+    aim(50);
     recal = 1'b1;
     en = 1'b1;
     cycles(40);
     recal = 1'b0;
     cycles(5);
-    check_search(50, 1'b0, 0, "recal held high");
+    check_search(1'b0, 0, "recal held high");
 
     // recal edge while enabled
     clear_counts();
-    target = 25;
+    aim(25);
     recal = 1'b1;
     cycles(1);
     recal = 1'b0;
     cycles(12);
-    check_search(25, 1'b0, start_at, "recal edge while enabled", 2);
+    check_search(1'b0, start_at, "recal edge while enabled", 2);
     expect_true(trace[start_at + 2] == 6'd32 && start_at >= 0, "recal restarts from code 32");
 
     // recal during a search restarts it
     clear_counts();
-    target = 60;
+    aim(60);
     recal = 1'b1;
     cycles(1);
     recal = 1'b0;
     cycles(4);
-    target = 9;
+    aim(9);
     recal = 1'b1;
     cycles(1);
     recal = 1'b0;
@@ -284,12 +380,12 @@ module tb_rb_cal;
     expect_true(searches == 1, "restart keeps cal_on high");
     expect_true(ready_at == start_at + 15, "restart ends ten edges after the second request");
     expect_true(trace[start_at + 7] == 6'd32, "restart applies code 32");
-    expect_true(code == 8, "restart gives the code of the new target");
+    expect_true(code == balance(), "restart gives the code of the new target");
 
     // search aborted at the third edge
     sleep();
     clear_counts();
-    target = 35;
+    aim(35);
     recal = 1'b1;
     en = 1'b1;
     cycles(1);
@@ -299,13 +395,13 @@ module tb_rb_cal;
     cycles(3);
     expect_true(dut.valid === 1'b0, "aborted search leaves valid clear");
     power_up(1'b0);
-    check_search(35, 1'b0, 0, "search after an abort");
+    check_search(1'b0, 0, "search after an abort");
 
     // en falls before each edge of a search
     for (int stop = 1; stop <= 10; stop++) begin
       sleep();
       clear_counts();
-      target = 3 + 6 * stop;
+      aim(3 + 6 * stop);
       recal = 1'b1;
       en = 1'b1;
       cycles(1);
@@ -314,7 +410,7 @@ module tb_rb_cal;
       en = 1'b0;
       cycles(3);
       expect_true(ready === 1'b0 && cal_on === 1'b0, $sformatf("stop %0d: cleared in power-down", stop));
-      target = 62 - 5 * stop;
+      aim(62 - 5 * stop);
       en = 1'b1;
       #1;
       expect_true(code == 6'd32, $sformatf("stop %0d: code 32 at the en edge", stop));
@@ -322,7 +418,7 @@ module tb_rb_cal;
       clear_counts();
       wait_ready(40);
       cycles(2);
-      check_search(62 - 5 * stop, 1'b0, 0, $sformatf("stop %0d: fresh search", stop));
+      check_search(1'b0, 0, $sformatf("stop %0d: fresh search", stop));
     end
 
     // override with a valid code
@@ -330,7 +426,7 @@ module tb_rb_cal;
     sleep();
     ovr = 1'b1;
     code_in = 6'd45;
-    target = 5;
+    aim(5);
     power_up(1'b0);
     check_wake(45, "override with a valid code");
     clear_counts();
@@ -359,25 +455,25 @@ module tb_rb_cal;
     cycles(8);
     check_wake(7, "override after reset");
     clear_counts();
-    target = 30;
+    aim(30);
     ovr = 1'b0;
     cycles(1);
     wait_ready(40);
     cycles(2);
-    check_search(30, 1'b0, start_at, "search once override is released", 2);
+    check_search(1'b0, start_at, "search once override is released", 2);
 
     // reset while enabled forces a search
     rst_n = 1'b0;
     cycles(2);
     clear_counts();
-    target = 44;
+    aim(44);
     rst_n = 1'b1;
     #1;
     expect_true(code == 6'd32, "code 32 after reset");
     #299;
     wait_ready(40);
     cycles(2);
-    check_search(44, 1'b0, 0, "search after reset while enabled");
+    check_search(1'b0, 0, "search after reset while enabled");
 
     // reset with en low, then enabled, outputs known
     check_x = 1'b1;

@@ -604,6 +604,92 @@ test mismatch-run {a header with the kit's mismatch libraries marks a sample} -s
     set ::env(SIGNOFF_HEADER) $saved
 } -result {1 0}
 
+# the model's parameters from block runs
+source benches/lib/model_fit.tcl
+
+test fit-spread {eight points from 50 to 300 mV in equal ratios} -body {
+    set points [fit::spread 0.05 0.3 8]
+    list [llength $points] [near [lindex $points 0] 0.05 1e-12] [near [lindex $points end] 0.3 1e-12] \
+        [near [expr {[lindex $points 1]/[lindex $points 0]}] [expr {6**(1.0/7)}] 1e-9]
+} -result {8 1 1 1}
+
+test fit-gm-at {linear between rows, exact at a row} -body {
+    set table {{0.1 10e-6 0} {0.2 19e-6 0} {0.3 27e-6 0}}
+    list [near [fit::gm_at $table 0.15] 14.5e-6 1e-12] [near [fit::gm_at $table 0.3] 27e-6 1e-12] \
+        [near [fit::gm_at $table 0.25] 23e-6 1e-12]
+} -result {1 1 1}
+
+test fit-gm-outside {a vtune outside the table fails} -body {
+    fit::gm_at {{0.1 10e-6 0} {0.2 19e-6 0}} 0.21
+} -returnCodes error -result {vtune 0.21 lies outside the gm table}
+
+test fit-gm-below {a vtune below the table fails} -body {
+    fit::gm_at {{0.1 10e-6 0} {0.2 19e-6 0}} 0.09
+} -returnCodes error -result {vtune 0.09 lies outside the gm table}
+
+test fit-cubic {the cubic gives back its third harmonic} -body {
+    set amplitude 0.3
+    set a3 [fit::cubic_from_hd3 -56 $amplitude]
+    set x [expr {$a3*$amplitude**2/4}]
+    set hd3 [expr {20*log10($x/(1 - 3*$x))}]
+    list [near $hd3 -56 1e-9] [near $a3 0.0701 0.0005]
+} -result {1 1}
+
+test fit-cubic-positive {a harmonic above the fundamental fails} -body {
+    fit::cubic_from_hd3 3 0.3
+} -returnCodes error -match glob -result {no cubic*}
+
+test fit-replica {a known line, residue falling with gm as the transistors print it} -body {
+    set points {}
+    foreach gm {6e-6 9e-6 12e-6 15e-6} {
+        lappend points [list $gm [expr {-0.3*($gm*0.49e-6 - 5e-12)/6e-12}]]
+    }
+    set result [fit::replica $points 0.3 5e-12]
+    list [near [dict get $result c_int] 6e-12 1e-18] [near [dict get $result t_win] 0.49e-6 1e-12] \
+        [dict get $result sign] [near [dict get $result balance_gm] [expr {5e-12/0.49e-6}] 1e-12]
+} -result {1 1 -1 1}
+
+test fit-replica-rising {the same line rising with gm keeps its sign} -body {
+    set points {}
+    foreach gm {6e-6 9e-6 12e-6} {
+        lappend points [list $gm [expr {0.3*($gm*0.49e-6 - 5e-12)/6e-12}]]
+    }
+    set result [fit::replica $points 0.3 5e-12]
+    list [dict get $result sign] [near [dict get $result t_win] 0.49e-6 1e-12]
+} -result {1 1}
+
+test fit-replica-short {two points fail} -body {
+    fit::replica {{1e-6 0.1} {2e-6 -0.1}} 0.3 5e-12
+} -returnCodes error -match glob -result {replica fit needs three points*}
+
+test fit-replica-no-crossing {a residue that never crosses zero fails} -body {
+    fit::replica {{1e-6 0.1} {2e-6 0.2} {3e-6 0.3}} 0.3 5e-12
+} -returnCodes error -result {replica residue does not cross zero for positive gm}
+
+test fit-inplace {a 12 ns lag and a ratio of 0.99} -body {
+    set w [expr {2*acos(-1)*5e5}]
+    set gm 11e-6
+    set tau 12e-9
+    set denominator [expr {1 + ($w*$tau)**2}]
+    set re [expr {0.99*$gm/$denominator}]
+    set im [expr {-0.99*$gm*$w*$tau/$denominator}]
+    set result [fit::inplace $re $im [expr {-$re}] [expr {-$im}] 5e5 $gm]
+    list [near [dict get $result tau] 12e-9 1e-15] [near [dict get $result ratio] 0.99 1e-9]
+} -result {1 1}
+
+test fit-inplace-lead {a leading transconductance fails} -body {
+    fit::inplace 11e-6 0.4e-6 -11e-6 -0.4e-6 5e5 11e-6
+} -returnCodes error -match glob -result {in-place transconductance leads*}
+
+test fit-crossing {the sign change between codes, in both directions} -body {
+    list [near [fit::crossing {8 24 40} {0.1 0.02 -0.06}] 28 1e-9] \
+        [near [fit::crossing {8 24 40} {-0.1 -0.02 0.06}] 28 1e-9] [fit::crossing {8 24 40} {0.3 0.2 0.1}]
+} -result {1 1 40}
+
+test fit-near-codes {four codes around a balance, inside the DAC} -body {
+    list [fit::near_codes 33.6] [fit::near_codes 1.2] [fit::near_codes 62]
+} -result {{28 32 36 40} {0 4 8 12} {51 55 59 63}}
+
 cleanupTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

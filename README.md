@@ -37,6 +37,7 @@ inp, inn --> rb_biquad (Gm1..Gm4, C1, C2) --> outp, outn (to the ADC)
 | rb_bias | `spice/rb_bias.spice` | mirrors of ibias, idac, vcm, vrefp and vrefn, power-down |
 | rb_core, rb_top | `spice/rb_core.spice`, `spice/rb_top.spice` | the analog blocks wired, and the IP with rb_cal |
 | rb_cal | `rtl/rb_cal.sv` | search, retained code, recal, pin code, clock gates |
+| model | `rtl/rb_biquad_model.sv` | real-number model of the DAC, transconductors, filter, replica and comparator |
 
 The blocks are hand-written SPICE subcircuits with the reason for each size beside the device.
 `make netlist` maps rb_cal with Yosys (read_slang) onto sg13g2_stdcell and writes it as a SPICE
@@ -118,6 +119,75 @@ tests that plant one violation of each rule; rb_ota has none. Every whole-circui
 and 0.55 pF to node 2, so C1 and C2 were shrunk until rb_biquad at a fixed vtune came back within
 0.2% of the schematic's corner frequency.
 
+## Real-number model
+
+`rtl/rb_biquad_model.sv` models the DAC (a table of its 64 tap voltages), each transconductor
+(gm against vtune from a table, with a cubic i = gm (v - a3 v^3)), the filter, the replica and
+the comparator in real-valued SystemVerilog, and runs in Icarus. The filter's nodes follow
+
+    C1e dv1/dt = i1 - i3 - gm f(v1) - g1_other v1
+    C2e dv2/dt = i2 - g2 v2
+    tau_gm di_k/dt = gm_ratio gm f(v_k) - i_k   (Gm1 from vin, Gm2 from v1, Gm3 from v2)
+
+so H(s) = gs^2 / ((gm + g1_other + s C1e)(g2 + s C2e) + gs^2) with gs = gm_ratio gm / (1 + s
+tau_gm), and the corner frequency is the -3 dB point of the exact |H|. Gm4, across node 1, has no
+lag of its own in the model, since the measured node-1 admittance already holds it. The replica's
+residue at the end of a window is dv_ref (gm t_win - csc) / c_int, with t_win = duty / f_clk -
+t_edge, and the comparator says up while the residue is below its offset. rb_cal itself runs the
+model's search.
+
+The bench `model` (`benches/model.tcl`) takes every parameter from block runs at the corner
+(`benches/model_*.sp`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so with the extracted
+rb_ota): the DAC's taps and the reference step at the pin code, gm of one rb_ota at eight vtunes
+with its outputs held by its node's divider and large capacitors, the replica's residues at four
+codes across the DAC and then at four codes around the balance they find (read where the
+comparator starts to evaluate, 7.7 ns after the falling edge at tt), the two node admittances and
+the in-place transconductances of rb_biquad at 500 kHz at the tap nearest that balance, and the
+third harmonic of one rb_ota at 0.3 V peak. The parameter arithmetic is in
+`benches/lib/model_fit.tcl`, with tests in `tests/run.tcl`. The bench then runs the transistors'
+own search and AC at the reached code, and the model's own search and filter, and prints
+`f0_diff_pct`, the model's calibrated f0 over the transistors'. Every figure that the model prints
+starts with `model_`.
+
+Run once on 2026-12-25 per corner with `signoff sim signoff/biquad.toml model --corner C
+--samples 0` (extracted rb_ota, every other block its schematic); the CI run repeats it. The
+model lands on the transistors' code at every corner, and the filter part of the model is within
+0.21% of the transistors' AC run:
+
+| corner | code, transistors | f0 (kHz), transistors | code, model | f0 (kHz), model | f0_diff_pct | t_win (ns) | tau_gm (ns) | gm_ratio | replica fit (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 34 | 501.18 | 34 | 500.65 | -0.10 | 502.3 | 12.9 | 0.990 | 0.04 |
+| ss_cold | 19 | 511.48 | 19 | 510.84 | -0.13 | 503.4 | 11.7 | 0.999 | 0.04 |
+| ss_hot | 57 | 519.85 | 57 | 519.34 | -0.10 | 490.6 | 10.8 | 0.992 | 0.04 |
+| ff_cold | 5 | 476.01 | 5 | 475.55 | -0.10 | 512.4 | 15.0 | 0.988 | 0.02 |
+| ff_hot | 45 | 495.73 | 45 | 494.69 | -0.21 | 494.6 | 14.1 | 0.997 | 0.03 |
+
+The model bench takes about six minutes at tt, most of it the transistors' search. One planted
+slip, `tests/faults/idac_unit_on_ref_rail.patch`, draws the source of one idac unit on the top
+of the reference string, so idac, and with it vtune, is 20% lower while filtering than during
+the search; the model, whose taps come from the search's conditions, then disagrees with the
+transistors and the model row must fail.
+
+## Logic and flow
+
+rb_cal's testbench (`tb/tb_rb_cal.sv`) uses the model's DAC, replica and comparator as its
+analog, with the parameters of `tests/cases/model_typical.params`, whose numbers are illustrative.
+It moves the balance across every code from 0 to 64 by scaling csc, checks each search's code
+against the model's own static decisions, and keeps the cases of the review: a recal request, a
+search that en aborts, which must be followed by a full search before ready, the pin code, a wake
+without a search, and the DAC lagging by one window. The reset test counts every unknown output.
+
+`flow/run.tcl` takes rb_cal through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
+ihp-sg13g2) with the settings in `flow/config.mk` and `flow/constraint.sdc`: slow and fast
+Liberty corners, a 5% derate, the clock tree held to Liberty's fanout of 8, and its outputs in
+`build/flow`. It prints the sum of detailed-routing DRC, antenna, slew, capacitance and fanout
+violations and the violations of the kit's KLayout deck on the final GDS, and the worst setup and
+hold slack from OpenSTA with one corner loaded at a time. The deck's density and coverage rules
+(14 on this block) are left out of the count, since fill is added at chip level; every other rule
+counts. The flow's `make lvs` is not used. clk and strobe are both 1 MHz clocks in the SDC, strobe
+rising 20 ns after clk falls; clk_cal, the gated clock to the analog, has a load and no timing
+check.
+
 ## Results
 
 All figures below come from the one whole CI run of this landing (`bash .ci/run` in a clean clone
@@ -145,8 +215,9 @@ figure at every corner that the specification asks for.
 | cmfb_pm, cmfb.pm_deg | at least 45 | 57.3 | 60.5 | 51.6 | 70.3 | 55.5 | met |
 | cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.89 | 2.95 | 1.76 | 3.16 | 2.26 | met |
 | noise, noise.out_uvrms (uV), estimate from .noise | reported | 674 | 520 | 472 | 960 | 837 | gates nothing |
+| model, model.f0_diff_pct (%) | ±3 | -0.10 | -0.13 | -0.10 | -0.10 | -0.21 | met |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
-| model, flow_drc, flow_setup, flow_hold | | | | | | | not built yet, pending |
+| flow_drc, flow_setup, flow_hold | 0, at least 0, at least 0 | 0 violations, 3.257 ns, 0.198 ns | | | | | met (slow and fast inside the flow) |
 
 At tt the search lands on code 34 with the corner at 501.2 kHz and Q 0.711. The strobe comes at
 least 5.9 ns after the comparator resolves (ff_cold) and at most 29 ns after the falling edge
@@ -219,13 +290,16 @@ included), and the sum over the bench's corners and samples:
 | dac | 43 s | 3.8 min | reg, cmfb, cmlatch, pdown | 4 to 66 s | 5.4 min |
 
 The measurement scripts (`benches/meas/*.ngs`, `benches/lib/ngspice.tcl`) have their own tests,
-`make measure` (`tests/run.tcl`, inputs in `tests/cases/`). The logic has a self-checking bench
-in Icarus (`tb/tb_rb_cal.sv`, `make logic`) against a behavioural comparator, exact and lagging
-by one window, which also fails on any unknown output after reset. A short deck
+`make measure` (`tests/run.tcl`, inputs in `tests/cases/`), and so do the model's own f0, gain,
+HD3, search and parameter reader (`tests/model.tcl`). The logic has a self-checking bench in
+Icarus (`tb/tb_rb_cal.sv`, `make logic`) with the real-number model's DAC, replica and comparator
+as its analog, which fails on any wrong code or ready and on any unknown output after reset. A short deck
 (`tests/cases/cosim_pins.sp`, in `make measure`) checks the bit order of the d_cosim view: pin
 code 37 must read back as 37 (reversed bits would read 41), and pd_n must follow en. One planted
-circuit fault, `tests/faults/dac_base_slip.patch`, must turn the dac_span row into a failure, and
-one planted layout slip (above) the lvs check of rb_ota.
+circuit fault, `tests/faults/dac_base_slip.patch`, must turn the dac_span row into a failure,
+a second, `tests/faults/idac_unit_on_ref_rail.patch`, the model row, one planted logic slip,
+`tests/faults/valid_kept_at_start.patch`, the logic bench, and one planted layout slip (above) the
+lvs check of rb_ota.
 
 ## Runs outside CI
 
@@ -297,7 +371,27 @@ The cap_cmim corners move f0 by +3.4% and -2.3% against tt transistors, which is
 each node that is not cmim (pending row node_parasitics). The strobe's margin over the
 comparator's resolution is at least 6.9 ns.
 
+The real-number model's records ran once on 2026-12-25 from block runs at tt with the extracted
+rb_ota, through the make targets below; each prints its table and writes a CSV beside its runs.
+
+`make model-temp` runs the block runs at every 5 C from -40 to 85 C and at 27 C, searches in the
+model at 27 C (code 34) and keeps that code at every temperature. f0 moves from +57.7% at -40 C to
+-27.7% at 85 C, and stays within ±6% only from about 18 to 38 C (22 of the 26 steps lie outside),
+so a retained code needs a recal after a temperature change of more than about 10 C, as the
+datasheet says.
+
+`make model-hd3` gives HD3 at the searched code from 0.1 to 1.2 Vpp: -104.3 dBc at 0.1 Vpp, -73.1
+dBc at 0.6 Vpp (the transistors give -72.9 dBc at tt in the CI run) and -61.0 dBc at 1.2 Vpp,
+12 dB for each doubling of amplitude.
+
+`make model-draws` runs 1,000 searches with the comparator's offset and the replica's residual gm
+error drawn at the design's budgets (1 mV and 0.5% sigma, seed 1): codes 33 to 35, f0 spread
+0.60% per sigma, from -2.41% to +2.74%.
+
 ## Documents
 
-`doc/design_review.rst` holds the review of the plan and how each fault is covered, and
-`doc/failures.rst` the design failures met so far with their causes and fixes.
+`doc/datasheet.rst` is the datasheet, with its plots in `doc/` (`make plots` remakes them from
+the model bench's transistor runs at the five corners and the model's HD3 and temperature
+sweeps). `doc/design_review.rst` holds the review of the plan and how each fault is covered, and
+`doc/failures.rst` the design failures met so far with their causes and fixes. The plots need
+Python 3 with matplotlib, which `make plots` uses and CI does not.
