@@ -23,7 +23,7 @@ build/synth/rb_cal_cosim.model: build/synth/rb_cal_cosim.vvp
 	printf '.model rb_cal_vvp d_cosim simulation="ivlng" sim_args=["%s"]\n' $(abspath $<) >> $@
 
 logic:
-	tclsh tb/run.tcl
+	tclsh tb/run.tcl -strict
 
 # rb_cal through the stock OpenROAD flow, to the final report
 flow:

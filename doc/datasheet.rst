@@ -12,7 +12,8 @@ core rail in sg13g2_stdcell.
 
 Every figure below names the run that made it and whether it comes from the transistor
 circuit with the extracted rb_ota (the four filter transconductors drawn and extracted, every
-other block its schematic), or from the real-number model. "CI run" is the whole
+other block its schematic; the sign-off table calls these rows "on the schematic" for that
+reason), or from the real-number model. "CI run" is the whole
 ``signoff run signoff/biquad.toml`` of the release, at the five corners of the table of operating
 conditions and 12 mismatch samples at tt.
 
@@ -468,7 +469,7 @@ and AC run at every corner:
      - 57
      - 519.85 kHz
      - 57
-     - 519.34 kHz
+     - 519.35 kHz
      - -0.10%
    * - ff_cold
      - 5
@@ -480,7 +481,7 @@ and AC run at every corner:
      - 45
      - 495.73 kHz
      - 45
-     - 494.69 kHz
+     - 494.70 kHz
      - -0.21%
 
 The model also runs what is too long for transistors. HD3 against amplitude at tt, at the

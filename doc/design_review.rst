@@ -316,3 +316,19 @@ First review, fault 2: ``make sweep-load`` gives 22.76 and 23.14 dB of rejection
 1.1 pF per side. Fault 3: ``f0_mc`` above, and ``make sweep-clock`` at 0.98 and 1.02 MHz lands on
 the balance code, -2.33% and +2.87%. Fault 4: ``make sweep-ibias`` at 9, 10 and 11 uA, on the
 balance code at each step.
+
+Status after the fourth whole run
+---------------------------------
+
+The CI run of the release that adds the real-number model and the flow (the run behind the
+README's table) and the model's runs outside CI named in the README add the following; the
+figures of the third run above are unchanged, since no circuit changed.
+
+Fault 4: the logic bench now runs rb_cal against the model's DAC, replica and comparator, with
+vtune following the DAC by 60 ns and the DAC one window late as well as exact, and every code from
+0 to 64 as the balance; it passes with no failure. Fault 6: the case of a search that en aborts,
+which must be followed by a full search before ready, is in that bench, and the planted slip
+``valid_kept_at_start`` (the valid flag not cleared when a search starts) makes it fail. V2: the
+same bench, with the eight decisions of rb_cal. The model's own search lands on the transistors'
+code at all five corners (README), and over 1,000 draws of the comparator's and the replica's
+offsets at their budgets it lands on codes 33 to 35 at tt.

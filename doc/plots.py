@@ -62,7 +62,7 @@ def search(run, out):
     lower.plot(time, [row[3] for row in rows], linewidth=0.7)
     lower.set_ylim(-150, 150)
     lower.set_ylabel("residue (mV)")
-    lower.set_xlabel("time from the first clock edge (us)")
+    lower.set_xlabel("time, en rising at 0.51 us (us)")
     lower.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out)

@@ -149,18 +149,17 @@ own search and AC at the reached code, and the model's own search and filter, an
 `f0_diff_pct`, the model's calibrated f0 over the transistors'. Every figure that the model prints
 starts with `model_`.
 
-Run once on 2026-12-25 per corner with `signoff sim signoff/biquad.toml model --corner C
---samples 0` (extracted rb_ota, every other block its schematic); the CI run repeats it. The
-model lands on the transistors' code at every corner, and the filter part of the model is within
-0.21% of the transistors' AC run:
+From the CI run of this landing (extracted rb_ota, every other block its schematic). The model
+lands on the transistors' code at every corner, and the filter part of the model is within 0.21%
+of the transistors' AC run:
 
 | corner | code, transistors | f0 (kHz), transistors | code, model | f0 (kHz), model | f0_diff_pct | t_win (ns) | tau_gm (ns) | gm_ratio | replica fit (mV) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 34 | 501.18 | 34 | 500.65 | -0.10 | 502.3 | 12.9 | 0.990 | 0.04 |
 | ss_cold | 19 | 511.48 | 19 | 510.84 | -0.13 | 503.4 | 11.7 | 0.999 | 0.04 |
-| ss_hot | 57 | 519.85 | 57 | 519.34 | -0.10 | 490.6 | 10.8 | 0.992 | 0.04 |
+| ss_hot | 57 | 519.85 | 57 | 519.35 | -0.10 | 490.6 | 10.8 | 0.992 | 0.04 |
 | ff_cold | 5 | 476.01 | 5 | 475.55 | -0.10 | 512.4 | 15.0 | 0.988 | 0.02 |
-| ff_hot | 45 | 495.73 | 45 | 494.69 | -0.21 | 494.6 | 14.1 | 0.997 | 0.03 |
+| ff_hot | 45 | 495.73 | 45 | 494.70 | -0.21 | 494.6 | 14.1 | 0.997 | 0.03 |
 
 The model bench takes about six minutes at tt, most of it the transistors' search. One planted
 slip, `tests/faults/idac_unit_on_ref_rail.patch`, draws the source of one idac unit on the top
