@@ -306,7 +306,7 @@ Timing
    * - Code latched after en
      - search
      -
-     - 10.7 us
+     - 10.99 us
      -
 
 All from the CI run, with the extracted rb_ota.
@@ -531,11 +531,11 @@ Calibration logic
 rb_cal is SystemVerilog, mapped onto sg13g2_stdcell, with two kit clock gates. Its
 self-checking testbench runs it in Icarus with the model's DAC, replica and comparator as its
 analog, and passes with no failure and no unknown output after reset (CI run). Through the kit's
-stock OpenROAD flow (``make flow``) it places and routes as 282 instances and 3,647 um^2 of cells
-on a die of about 141 by 141 um with no routing, antenna or slew, capacitance or fanout violation,
-and no violation of the kit's KLayout deck other than its density and coverage rules, which are
-met at chip level with fill. With a 5% derate the worst setup slack is 3.26 ns (slow, 1.08 V,
-125 C) and the worst hold slack 0.20 ns (fast, 1.32 V, -40 C).
+stock OpenROAD flow (``make flow``, the CI run's ``flow`` bench) it places and routes in 3,647 um^2
+of cell area on a die of about 141 by 141 um, with no routing, antenna, slew, capacitance or
+fanout violation. The kit's KLayout deck finds no violation on the final GDS apart from its
+density and coverage rules, which are left to chip level, where fill is added. With a 5% derate
+the worst setup slack is 3.26 ns (slow, 1.08 V, 125 C) and the worst hold slack 0.20 ns (fast, 1.32 V, -40 C).
 
 Layout
 ------

@@ -255,3 +255,9 @@ Model: replica fit broken at ff_cold
     the fit missed by 77 mV; the model's search ended on code 8 against 5 (f0 +3.3%). Fix: those
     four windows only find the balance roughly, and a second run fits four codes within six of
     it.
+
+Logic bench: a caught slip read as a crash
+    The planted slip in rb_cal made the logic bench print 1,363 failures, but the bench's script
+    then exited with an error, so sign-off found no figure and did not count the slip as caught.
+    Fix: the script exits normally once it has both figures and leaves the judging to sign-off;
+    ``make logic`` runs it with ``-strict``, which still fails on any failure or unknown output.

@@ -189,8 +189,8 @@ check.
 
 ## Results
 
-All figures below come from the one whole CI run of this landing (`bash .ci/run` in a clean clone
-with an empty HOME, on 2026-12-25, `signoff run signoff/biquad.toml`, verdict SIGNOFF OPEN), at
+All figures below come from the whole CI run of this landing (`bash .ci/run` in a clean clone
+with an empty HOME, on 2026-12-26, `signoff run signoff/biquad.toml`, verdict SIGNOFF PASS), at
 five corners and 12 mismatch samples at tt. rb_ota is its extracted layout in every bench (its
 drain loop also on the block alone, `signoff run signoff/rb_ota.toml`, SIGNOFF PASS); every other
 block is its schematic, which is why signoff labels the rows "on the schematic". Every row prints a
@@ -244,16 +244,17 @@ Two commands on a fresh machine:
 | `make job` | the whole IP at tt: its own search, then the corner frequency at the reached code (prints `code`, `f0_khz`, `f0_err_pct`), and the enable bench (prints `t_settle_us`) |
 | `bash .ci/run` | installs what is missing, builds the logic netlist and the rb_ota layout, runs the measurement tests, the logic bench, the layout rule check, `signoff run signoff/rb_ota.toml` and `signoff run signoff/biquad.toml` whole, and prints `signoff/pending` (the same as `make check`) |
 
-The whole CI run behind the table took 45.8 minutes on 8 cores (2747 s from `make check` to its
-end; `signoff run`'s spec check 2576 s, its planted fault 81 s, rb_ota's whole sign-off 30 s) and
-about 297 minutes of CPU, summed over the bench folders, over both the aim of 30 minutes and the
-budget of 200 CPU minutes; it stands in `signoff/pending`. A whole-circuit run now takes about 1.7
-times as long as in the last landing, from the extracted rb_ota's four times 456 wiring
-capacitors, the eight-decision search of 12 us and the longer wake and supply decks. It ended
-SIGNOFF OPEN, and rb_ota's run SIGNOFF PASS. A second whole run on the last commit, which changed
-only documents, a test's inputs and the crossings configuration, gave the same figures in 46.3
-minutes. The last landing's CI run took 27.4 minutes and 191
-CPU minutes.
+The whole CI run of this landing (`bash .ci/run` in a clean clone with an empty HOME, on
+2026-12-26) took 70.1 minutes on 8 cores (4204 s from `make check` to its end; `signoff run`'s
+spec check 2700 s, its three planted faults 1403 s) and about 366 CPU minutes, summed over the
+bench folders, over both the aim of 30 minutes and the budget of 200 CPU minutes; it stands in
+`signoff/pending`. The new model bench takes 446 s at tt and 41 CPU minutes over the corners, and
+its planted fault as much again, since a fault reruns its row at every corner. It ended SIGNOFF
+PASS for the biquad, since every row is met and the rows of `signoff/pending` are the project's
+own, and SIGNOFF PASS for rb_ota. Its figures equal those of the first whole run of this landing,
+which failed only because the planted logic slip was read as a crash (`doc/failures.rst`), and
+those of the last landing, since no circuit changed. The last landing's CI run took 45.8 minutes
+and about 297 CPU minutes.
 
 ## Benches
 
@@ -267,7 +268,8 @@ carries 1 pF. The whole-circuit decks go through `benches/whole.tcl` and the sea
 reltol 1e-3 with looser absolute tolerances) and move to the next only when ngspice stops with
 "timestep too small" (see `doc/failures.rst`); each prints the attempt that completed. A deck
 that sets its own rshunt keeps it through every setting. In the CI run of this landing, start-up needed the third setting at ss_cold and ff_cold and the
-second at ff_hot; every search and every other deck completed in the first. The noise figure is an
+second at ff_hot, and five analog-only measurement decks at the reached code (two of cal, one
+each of hd3, job and noise) the second; every search completed in the first. The noise figure is an
 estimate from .noise at the calibrated code, and gates nothing.
 
 The search deck also prints the residue at the end of each of its eight windows, the strobe's
@@ -282,11 +284,12 @@ included), and the sum over the bench's corners and samples:
 
 | bench | tt | all runs | bench | tt | all runs |
 |---|---|---|---|---|---|
-| cal (search, then AC) | 304 s | 92.4 min (17 runs) | enable | 367 s | 28.1 min |
-| hd3 (search, then one 20 us period) | 413 s | 34.4 min | wake | 375 s | 30.1 min |
-| job (search, then two tones) | 397 s | 33.9 min | startup | 343 s | 31.6 min |
-| noise (search, then .noise) | 354 s | 32.2 min | supply | 312 s | 5.2 min |
-| dac | 43 s | 3.8 min | reg, cmfb, cmlatch, pdown | 4 to 66 s | 5.4 min |
+| cal (search, then AC) | 296 s | 90.9 min (17 runs) | enable | 337 s | 26.4 min |
+| hd3 (search, then one 20 us period) | 392 s | 32.5 min | wake | 358 s | 29.2 min |
+| job (search, then two tones) | 360 s | 30.4 min | startup | 352 s | 32.0 min |
+| noise (search, then .noise) | 276 s | 26.6 min | supply | 300 s | 5.0 min |
+| model (block runs, search, AC, model) | 446 s | 40.7 min | flow | 94 s | 1.6 min |
+| dac | 44 s | 3.8 min | reg, cmfb, cmlatch, pdown | 4 to 66 s | 5.1 min |
 
 The measurement scripts (`benches/meas/*.ngs`, `benches/lib/ngspice.tcl`) have their own tests,
 `make measure` (`tests/run.tcl`, inputs in `tests/cases/`), and so do the model's own f0, gain,
@@ -389,8 +392,9 @@ error drawn at the design's budgets (1 mV and 0.5% sigma, seed 1): codes 33 to 3
 
 ## Documents
 
-`doc/datasheet.rst` is the datasheet, with its plots in `doc/` (`make plots` remakes them from
-the model bench's transistor runs at the five corners and the model's HD3 and temperature
-sweeps). `doc/design_review.rst` holds the review of the plan and how each fault is covered, and
+`doc/datasheet.rst` is the datasheet, with its plots in `doc/`. `doc/plots.py` drew the committed
+ones from the model bench's transistor runs at the five corners in the CI run (their `response.txt`
+and `search_trace.txt`) and from the CSVs of `make model-hd3` and `make model-temp`; `make plots`
+remakes them from runs of its own. `doc/design_review.rst` holds the review of the plan and how each fault is covered, and
 `doc/failures.rst` the design failures met so far with their causes and fixes. The plots need
 Python 3 with matplotlib, which `make plots` uses and CI does not.
