@@ -20,6 +20,8 @@ set_load 0.0023 [all_outputs]
 
 # inputs
 # change 300 ns after the rise of clk
+# rst_n, en and ovr also clear the trial flip-flops without a clock (pd_n & ~ovr), so the same
+# delays time that clear against strobe as recovery and removal checks
 set clocked [get_ports {rst_n en recal ovr code_in[*]}]
 set_input_delay -clock clk -max 300 $clocked
 set_input_delay -clock clk -min 300 $clocked

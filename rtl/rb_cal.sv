@@ -31,6 +31,8 @@ module rb_cal (
   logic       request;
   logic       start;
   logic       finish;
+  logic       abort;
+  logic       trial_clr_n;
   logic [5:0] size;
   logic [6:0] sum_up;
   logic [6:0] sum_down;
@@ -38,6 +40,8 @@ module rb_cal (
   logic [5:0] final_code;
 
   assign pd_n = en & rst_n;
+  // the trial code is held at the middle code in power-down and while ovr is high
+  assign trial_clr_n = pd_n & ~ovr;
   assign cal_on = searching;
 
   // clock gates
@@ -47,10 +51,14 @@ module rb_cal (
   // search requests
   // recal_q is cleared in power-down, so the edge detect reads the level of recal at the first
   // edge. A request during a search restarts it from the middle code. Requests are dropped while
-  // ovr is high, and a missing valid flag starts a search as soon as ovr is low.
+  // ovr is high, and a missing valid flag starts a search as soon as ovr is low. ovr high at an
+  // edge during a search aborts it as pd_n does: the step counter clears at that edge, the trial
+  // code cleared as soon as ovr rose, and valid stays low, so the next edge with ovr low starts a
+  // fresh search.
   assign request = recal & ~recal_q;
   assign start = ~ovr & (request | (~valid & ~searching));
-  assign finish = searching & (step == LastStep);
+  assign abort = searching & ovr;
+  assign finish = searching & ~ovr & (step == LastStep);
 
   // trial code step
   always_comb begin
@@ -87,6 +95,11 @@ module rb_cal (
         searching <= 1'b1;
         step <= 4'd1;
         ready <= 1'b0;
+      end else if (abort) begin
+        // as in power-down; under ovr the pin code then gets ready as in a wake
+        searching <= 1'b0;
+        step <= 4'd0;
+        ready <= 1'b0;
       end else if (finish) begin
         searching <= 1'b0;
         ready <= 1'b1;
@@ -104,8 +117,10 @@ module rb_cal (
   // rb_cmp strobes a few ns after it resolves, well inside the low phase of clk, so the next
   // trial code reaches the DAC before the replica samples its loads for the coming window. The
   // strobe only comes while the comparator runs, and step only changes on rising edges of clk.
-  always_ff @(posedge strobe or negedge pd_n) begin
-    if (!pd_n) trial <= MidCode;
+  // ovr clears the trial code asynchronously, since the strobe stops once a search is aborted;
+  // ovr changes 300 ns after a rising edge of clk, at least 200 ns before any strobe.
+  always_ff @(posedge strobe or negedge trial_clr_n) begin
+    if (!trial_clr_n) trial <= MidCode;
     else if (searching && step == LoadStep) trial <= MidCode;
     else if (searching && step == LastStep) trial <= final_code;
     else if (searching && step > LoadStep) trial <= next_trial;

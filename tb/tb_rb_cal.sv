@@ -462,6 +462,66 @@ module tb_rb_cal;
     cycles(2);
     check_search(1'b0, start_at, "search once override is released", 2);
 
+    // ovr raised during a search aborts it
+    // ovr rises 300 ns after edge stop - 1 of a search at balance 40 (step stop, so every step from
+    // the first edge to the last decision) and holds for four edges, or for one, which releases
+    // the trial code before the last strobe of the aborted search. The search stops at edge
+    // stop, as if pd_n had cleared it: cal_on low, the trial code back at 32, valid low and the
+    // retained code untouched, so no searched code is marked valid or ready. The pin code alone
+    // is applied, and ready marks it three edges later as in a wake without a valid code. Once
+    // ovr falls, code 32 is applied at once and a full search follows at the next edge.
+    for (int run = 0; run < 20; run++) begin
+      int         stop;
+      int         hold;
+      logic [5:0] kept;
+      int         abort_at;
+      string      what;
+
+      stop = run % 10 + 1;
+      hold = run < 10 ? 4 : 1;
+      what = $sformatf("ovr at step %0d for %0d edges", stop, hold);
+      sleep();
+      clear_counts();
+      aim(40);
+      recal = 1'b1;
+      en = 1'b1;
+      cycles(1);
+      recal = 1'b0;
+      cycles(stop - 1);
+      expect_true(searches == 1 && cal_on === 1'b1 && ready === 1'b0 && dut.valid === 1'b0,
+                  {what, ": search running before ovr"});
+      kept = dut.code_kept;
+      abort_at = edge_number + 1;
+      code_in = 6'(5 * stop + 1);
+      ovr = 1'b1;
+      #1;
+      expect_true(code == code_in && dut.trial == 6'd32, {what, ": pin code applied, trial cleared"});
+      aim(62 - 5 * stop);
+      for (int held = 0; held < hold; held++) begin
+        cycles(1);
+        expect_true(edge_number == abort_at + held, {what, ": edge count"});
+        expect_true(code == code_in, $sformatf("%s: pin code at edge %0d after the abort", what, held));
+        expect_true(cal_on === 1'b0 && dut.trial == 6'd32,
+                    $sformatf("%s: search stopped at edge %0d after the abort", what, held));
+        expect_true(dut.valid === 1'b0 && dut.code_kept == kept,
+                    $sformatf("%s: no code kept at edge %0d after the abort", what, held));
+        expect_true(ready === (held == 3),
+                    $sformatf("%s: ready only for the pin code, at edge %0d after the abort", what, held));
+      end
+      expect_true(searches == 1 && cal_edges == stop, {what, ": search cut at the abort edge"});
+      expect_true(ready_at == (hold == 4 ? abort_at + 3 : -1), {what, ": ready three edges after the abort"});
+      clear_counts();
+      ovr = 1'b0;
+      #1;
+      expect_true(code == 6'd32, {what, ": code 32 once ovr falls"});
+      cycles(1);
+      expect_true(start_at == abort_at + hold, {what, ": search starts at the first edge after ovr"});
+      wait_ready(40);
+      cycles(2);
+      check_search(1'b0, start_at, {what, ": search after the abort"});
+    end
+    code_in = 6'd0;
+
     // reset while enabled forces a search
     rst_n = 1'b0;
     cycles(2);
