@@ -9,7 +9,7 @@ CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 netlist: build/synth/rb_cal.spice build/synth/rb_cal_cosim.model
 
-build/synth/rb_cal.spice build/synth/rb_cal.v: rtl/rb_cal.sv synth/rb_cal.tcl synth/spice_netlist.tcl
+build/synth/rb_cal.spice build/synth/rb_cal.v &: rtl/rb_cal.sv synth/rb_cal.tcl synth/spice_netlist.tcl
 	TERM=xterm yosys -q -c synth/rb_cal.tcl
 
 # the gate-level netlist on the kit's Verilog cells, for d_cosim (benches/cosim/rb_cal.spice)
@@ -63,13 +63,12 @@ pending:
 check: test signoff pending
 
 # the whole IP at tt: its own search, the corner frequency at the reached code, the settling time
-job: netlist
-	signoff sim $(CONFIG) cal --corner tt --samples 0
-	signoff sim $(CONFIG) enable --corner tt
+job:
+	@tclsh benches/job.tcl
 
 # the tt search with rb_cal in d_cosim and as transistor cells, run outside CI
 search-agree: netlist
-	signoff sim $(CONFIG) cal cal_cells --corner tt --samples 0 -j 2 --out build/search_agree
+	signoff sim $(CONFIG) search cal_cells --corner tt --samples 0 -j 2 --out build/search_agree
 
 clean:
 	rm -rf build
@@ -84,23 +83,23 @@ DUTY_STEPS := 0.48,0.52
 
 .PHONY: sweep-ibias sweep-clock sweep-duty sweep-load
 sweep-ibias: netlist
-	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at ibias_ua=$(IBIAS_STEPS) \
+	signoff sim $(CONFIG) search balance --corner tt --samples 0 --at ibias_ua=$(IBIAS_STEPS) \
 		-j 5 --out build/sweep_ibias || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_ibias tt ibias_ua $(IBIAS_STEPS)
 
 sweep-clock: netlist
-	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at fclk_mhz=$(CLOCK_STEPS) \
+	signoff sim $(CONFIG) search balance --corner tt --samples 0 --at fclk_mhz=$(CLOCK_STEPS) \
 		-j 3 --out build/sweep_clock || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_clock tt fclk_mhz $(CLOCK_STEPS)
 
 sweep-duty: netlist
-	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at duty=$(DUTY_STEPS) \
+	signoff sim $(CONFIG) search balance --corner tt --samples 0 --at duty=$(DUTY_STEPS) \
 		-j 3 --out build/sweep_duty || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_duty tt duty $(DUTY_STEPS)
 
 # the self-calibrated rejection at tt with 0.9 and 1.1 pF per side
 sweep-load: netlist
-	signoff sim $(CONFIG) job --corner tt --samples 0 --at cload_pf=0.9,1.1 -j 2 --out build/sweep_load
+	signoff sim $(CONFIG) cal --corner tt --samples 0 --at cload_pf=0.9,1.1 -j 2 --out build/sweep_load
 
 # the drain loop's step response at tt against its loop gain; outside CI
 .PHONY: reg-step noise-groups
@@ -148,10 +147,10 @@ model-draws: model-blocks
 	tclsh benches/model_sweeps.tcl draws $(MODEL_TT) 1000 1 build/model_blocks/search_draws.csv
 
 # the datasheet's plots: the calibrated response at the five corners and the tt search from the
-# transistor runs of the model bench, HD3 and retained-code f0 from the model; outside CI
+# transistor runs of the cal bench, HD3 and retained-code f0 from the model; outside CI
 .PHONY: plots
 plots: netlist model-hd3 model-temp layout-png
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 \
+	signoff sim $(CONFIG) cal --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 \
 		--out build/plots
 	python3 doc/plots.py build/plots build/model_blocks/hd3_amplitude.csv \
 		build/model_temp/f0_temperature.csv doc

@@ -1,6 +1,7 @@
 # measurements at the code that the whole circuit's own search reaches:
-# the search runs first, then an analog-only deck at that code through the pin code
+# the search runs first, then analog-only decks at that code through the pin code
 source [file join [file dirname [info script]] lib ngspice.tcl]
+source [file join [file dirname [info script]] model.tcl]
 
 proc code_params {code} {
     set params [dict create code $code]
@@ -39,15 +40,15 @@ proc search {dir {view cosim}} {
     return $figures
 }
 
-proc measure {dir bench code} {
-    set decks {cal ac cal_cells ac hd3 tone job twotone noise noise}
-    if {![dict exists $decks $bench]} {
-        error "unknown bench $bench"
+# an analog-only deck at a pin code: the corner frequency (ac), the 0.6 Vpp tone (tone), the two
+# tones (twotone) or .noise (noise)
+proc measure {dir deck code} {
+    if {$deck ni {ac tone twotone noise}} {
+        error "unknown measurement deck $deck"
     }
-    set body benches/[dict get $decks $bench].sp
-    set deck [ngspice::compose $dir $bench $body [code_params $code]]
-    set kind [expr {$bench eq "noise" ? "noise" : "analog"}]
-    lassign [ngspice::run_ladder $dir $deck $kind] attempt figures
+    set composed [ngspice::compose $dir $deck benches/$deck.sp [code_params $code]]
+    set kind [expr {$deck eq "noise" ? "noise" : "analog"}]
+    lassign [ngspice::run_ladder $dir $composed $kind] attempt figures
     return $figures
 }
 
@@ -85,41 +86,82 @@ proc mismatch_run {} {
     return [regexp -nocase {_mismatch\M} $header]
 }
 
-proc main {bench} {
+namespace eval calibrated {
+    variable wanted {
+        ac {f0_khz f0_err_pct q dc_gain_db}
+        tone {hd3_dbc}
+        twotone {gain_low_db gain_high_db reject_db}
+        noise {out_uvrms}
+    }
+    variable search_figures {t_ready_us strobe_margin_ns strobe_delay_ns node_cm_min_v node_cm_max_v}
+}
+
+proc calibrated::print {figures names {prefix ""}} {
+    ngspice::require $figures $names
+    foreach name $names {
+        puts "$prefix$name = [dict get $figures $name]"
+    }
+}
+
+# the real-number model from block runs at this corner, its own search and filter, against the
+# transistors' search and corner frequency
+proc calibrated::model {dir code f0} {
+    set parameters [blocks::characterise $dir]
+    set params_file [file join $dir model.params]
+    blocks::write_params $params_file $parameters
+    set modelled [model::run [file join $dir model] $params_file]
+    foreach name {model_code model_f0_khz} {
+        if {![dict exists $modelled $name]} {
+            error "the model printed no $name"
+        }
+    }
+    puts "model_code = [dict get $modelled model_code]"
+    puts "model_f0_khz = [dict get $modelled model_f0_khz]"
+    puts "model_f0_diff_pct = [expr {100*([dict get $modelled model_f0_khz]/$f0 - 1)}]"
+    puts "model_code_diff = [expr {[dict get $modelled model_code] - $code}]"
+    blocks::print $parameters model_
+}
+
+# cal: one search, then every figure that needs its code; search: the search and the corner
+# frequency alone, for the mismatch samples; cal_cells: the same with rb_cal as transistor cells
+proc calibrated::main {bench} {
+    variable wanted
+    variable search_figures
+    if {$bench ni {cal search cal_cells}} {
+        error "unknown bench $bench"
+    }
     set dir $::env(SIGNOFF_DIR)
     ngspice::spiceinit $dir
     set found [search $dir [expr {$bench eq "cal_cells" ? "cells" : "cosim"}]]
     set code [expr {int([dict get $found code])}]
-    set figures [measure $dir $bench $code]
-    set wanted {cal {f0_khz f0_err_pct q} cal_cells {f0_khz f0_err_pct q} hd3 {hd3_dbc} job {gain_low_db gain_high_db reject_db}
-        noise {out_uvrms}}
-    ngspice::require $figures [dict get $wanted $bench]
-    if {$bench in {cal cal_cells}} {
-        if {[mismatch_run]} {
-            puts "draw_difference_mv = [same_draw $found $figures]"
-        } else {
-            puts "draw_difference_mv = [drain_difference $found $figures]"
-        }
-    }
     puts "code = $code"
     puts "search_attempt = [dict get $found search_attempt]"
-    if {$bench in {cal cal_cells}} {
-        set search_figures {t_ready_us strobe_margin_ns strobe_delay_ns node_cm_min_v node_cm_max_v}
-        for {set decision 1} {$decision <= 8} {incr decision} {
-            lappend search_figures residue_d${decision}_mv
-        }
-        ngspice::require $found $search_figures
-        foreach name $search_figures {
-            puts "search_$name = [dict get $found $name]"
-        }
+
+    set response [measure $dir ac $code]
+    ngspice::require $response [dict get $wanted ac]
+    if {[mismatch_run]} {
+        puts "draw_difference_mv = [same_draw $found $response]"
+    } else {
+        puts "draw_difference_mv = [drain_difference $found $response]"
     }
-    foreach name [dict get $wanted $bench] {
-        puts "$name = [dict get $figures $name]"
+    print $response [dict get $wanted ac]
+    if {$bench ne "cal"} {
+        return
     }
+
+    set names $search_figures
+    for {set decision 1} {$decision <= 8} {incr decision} {
+        lappend names residue_d${decision}_mv
+    }
+    print $found $names search_
+    foreach deck {tone twotone noise} {
+        print [measure $dir $deck $code] [dict get $wanted $deck]
+    }
+    model $dir $code [dict get $response f0_khz]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch {main [lindex $argv 0]} message]} {
+    if {[catch {calibrated::main [lindex $argv 0]} message]} {
         puts stderr $message
         exit 1
     }

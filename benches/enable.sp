@@ -8,20 +8,20 @@ enable to code latched and output settled, 100 mV differential step at the en ed
 
 * logic pins, 10 ns after the clock edges
 vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})
-ven en 0 pwl(0 0 1.51u 0 1.512u {vddc})
+ven en 0 pwl(0 0 0.51u 0 0.512u {vddc})
 
 * step at the en edge, 10 ns edges
-vsp sp 0 pwl(0 1.65 1.51u 1.65 1.52u 1.70)
-vsn sn 0 pwl(0 1.65 1.51u 1.65 1.52u 1.60)
+vsp sp 0 pwl(0 1.65 0.51u 1.65 0.52u 1.70)
+vsn sn 0 pwl(0 1.65 0.51u 1.65 0.52u 1.60)
 
 .control
 * any xspice device forces trtol to 1 in the whole circuit
 set xtrtol=7
 save v(outp) v(outn) v(ready) v(vcm)
-tran 5n 16u 0 20n
+tran 5n 15u 0 20n
 let half = vhalf
-let t_ref = 1.51u
-let t_fin = 15u
+let t_ref = 0.51u
+let t_fin = 14u
 let vo = v(outp) - v(outn)
 source benches/meas/settle.ngs
 source benches/meas/latch.ngs

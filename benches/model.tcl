@@ -1,7 +1,6 @@
-# parameters of the real-number model from block runs at the corner, the model's own search and
-# filter, and the transistors' own search and corner frequency, for the model row
+# parameters of the real-number model from block runs at the corner; the cal bench adds the
+# model's own search and filter against the transistors'
 source [file join [file dirname [info script]] lib ngspice.tcl]
-source [file join [file dirname [info script]] calibrated.tcl]
 source [file join [file dirname [info script]] lib model_fit.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tb model.tcl]
 
@@ -151,48 +150,29 @@ proc blocks::write_params {path parameters} {
     close $fd
 }
 
-proc blocks::main {mode} {
+proc blocks::print {parameters prefix} {
+    puts "${prefix}c1e_pf = [expr {1e12*[dict get $parameters c1e]}]"
+    puts "${prefix}c2e_pf = [expr {1e12*[dict get $parameters c2e]}]"
+    puts "${prefix}csc_pf = [expr {1e12*[dict get $parameters csc]}]"
+    puts "${prefix}c_int_pf = [expr {1e12*[dict get $parameters c_int]}]"
+    puts "${prefix}t_win_ns = [expr {1e9*[dict get $parameters t_win]}]"
+    puts "${prefix}replica_fit_mv = [dict get $parameters replica_fit_mv]"
+    puts "${prefix}ota_hd3_dbc = [dict get $parameters ota_hd3_dbc]"
+    puts "${prefix}gm_ratio = [dict get $parameters gm_ratio]"
+    puts "${prefix}tau_gm_ns = [expr {1e9*[dict get $parameters tau_gm]}]"
+}
+
+# the block runs alone, for the model's sweeps
+proc blocks::main {} {
     set dir $::env(SIGNOFF_DIR)
     ngspice::spiceinit $dir
     set parameters [characterise $dir]
-    set params_file [file join $dir model.params]
-    write_params $params_file $parameters
-    puts "block_c1e_pf = [expr {1e12*[dict get $parameters c1e]}]"
-    puts "block_c2e_pf = [expr {1e12*[dict get $parameters c2e]}]"
-    puts "block_csc_pf = [expr {1e12*[dict get $parameters csc]}]"
-    puts "block_c_int_pf = [expr {1e12*[dict get $parameters c_int]}]"
-    puts "block_t_win_ns = [expr {1e9*[dict get $parameters t_win]}]"
-    puts "block_replica_fit_mv = [dict get $parameters replica_fit_mv]"
-    puts "block_ota_hd3_dbc = [dict get $parameters ota_hd3_dbc]"
-    puts "block_gm_ratio = [dict get $parameters gm_ratio]"
-    puts "block_tau_gm_ns = [expr {1e9*[dict get $parameters tau_gm]}]"
-    if {$mode eq "blocks"} {
-        return
-    }
-
-    # the transistors' own search and corner frequency
-    set found [search $dir]
-    set code [expr {int([dict get $found code])}]
-    set measured [measure $dir cal $code]
-    ngspice::require $measured f0_khz
-
-    # the model's own search and filter
-    set modelled [model::run [file join $dir model] $params_file]
-    foreach name {model_code model_f0_khz} {
-        if {![dict exists $modelled $name]} {
-            error "the model printed no $name"
-        }
-    }
-    set f0 [dict get $measured f0_khz]
-    puts "code = $code"
-    puts "f0_khz = $f0"
-    puts "model_code = [dict get $modelled model_code]"
-    puts "model_f0_khz = [dict get $modelled model_f0_khz]"
-    puts "f0_diff_pct = [expr {100*([dict get $modelled model_f0_khz]/$f0 - 1)}]"
+    write_params [file join $dir model.params] $parameters
+    print $parameters block_
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    if {[catch {blocks::main [lindex $argv 0]} message]} {
+    if {[catch {blocks::main} message]} {
         puts stderr $message
         exit 1
     }

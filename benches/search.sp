@@ -25,7 +25,7 @@ save v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.doneb) v(xdut.strob
 save v(xdut.xcore.xfilt.xgm1.xgm.drainp) v(xdut.xcore.xfilt.xgm1.xgm.drainn) v(xdut.xcore.xfilt.xgm2.xgm.drainp)
 save v(xdut.xcore.xfilt.xgm2.xgm.drainn) v(xdut.xcore.xfilt.xgm3.xgm.drainp) v(xdut.xcore.xfilt.xgm3.xgm.drainn)
 save v(xdut.xcore.xfilt.xgm4.xgm.drainp) v(xdut.xcore.xfilt.xgm4.xgm.drainn)
-tran 5n 12u 0 20n
+tran 5n 11.6u 0 20n
 let last = length(time) - 1
 let half = vhalf
 let code = 0

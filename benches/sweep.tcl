@@ -61,12 +61,12 @@ proc sweep::folder {run bench corner param step} {
 # swept value, searched code, f0_err_pct, balance code, searched minus balance, and whether the
 # decisions at the balance code and above it held over the last windows
 proc sweep::row {run corner param step} {
-    set cal [file join [folder $run cal $corner $param $step] command.log]
+    set search [file join [folder $run search $corner $param $step] command.log]
     set balance [file join [folder $run balance $corner $param $step] command.log]
-    set searched [log_figures $cal]
+    set searched [log_figures $search]
     set static [log_figures $balance]
-    set code [code $searched code $cal]
-    set error_pct [figure $searched f0_err_pct $cal]
+    set code [code $searched code $search]
+    set error_pct [figure $searched f0_err_pct $search]
     set balance_code [code $static balance_code $balance]
     set steady [figure $static balance_steady $balance]
     if {$steady ni {0 1}} {

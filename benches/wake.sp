@@ -8,7 +8,7 @@ wake-up with the retained code, en launched 10 ns after a rising clock edge
 
 * search, 5 us of power-down, wake
 vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})
-ven en 0 pwl(0 0 1.51u 0 1.512u {vddc} 13.51u {vddc} 13.512u 0 18.51u 0 18.512u {vddc})
+ven en 0 pwl(0 0 0.51u 0 0.512u {vddc} 12.51u {vddc} 12.512u 0 17.51u 0 17.512u {vddc})
 
 * input held at 100 mV differential
 vsp sp 0 1.70
@@ -18,10 +18,10 @@ vsn sn 0 1.60
 * any xspice device forces trtol to 1 in the whole circuit
 set xtrtol=7
 save v(outp) v(outn) v(ready)
-tran 5n 24u 0 20n
+tran 5n 23u 0 20n
 let half = vhalf
-let t_ref = 18.51u
-let t_fin = 23u
+let t_ref = 17.51u
+let t_fin = 22u
 let vo = v(outp) - v(outn)
 source benches/meas/settle.ngs
 source benches/meas/latch.ngs

@@ -12,7 +12,7 @@ namespace eval whole {
     }
 }
 
-# the supply window runs from 13.5 to 15.5 us and must start after the code has latched
+# the supply window runs from 12.5 to 14.5 us and must start after the code has latched
 proc whole::check {bench figures} {
     if {$bench eq "supply" && [dict get $figures t_ready_us] > 11.9} {
         error "the code latched at [dict get $figures t_ready_us] us, inside the current window"

@@ -36,7 +36,7 @@ def table(path):
 def response(run, out):
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for corner in CORNERS:
-        rows = columns(Path(run) / "spec" / "model" / corner / "response.txt", 2)
+        rows = columns(Path(run) / "spec" / "cal" / corner / "response.txt", 2)
         axis.semilogx([row[0] / 1e3 for row in rows], [row[1] for row in rows], label=corner)
     axis.axvline(500, color="grey", linewidth=0.6)
     axis.axhline(-3, color="grey", linewidth=0.6)
@@ -52,7 +52,7 @@ def response(run, out):
 
 
 def search(run, out):
-    rows = columns(Path(run) / "spec" / "model" / "tt" / "search_trace.txt", 4)
+    rows = columns(Path(run) / "spec" / "cal" / "tt" / "search_trace.txt", 4)
     time = [row[0] * 1e6 for row in rows]
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.0), dpi=100)
     upper.plot(time, [row[1] for row in rows], drawstyle="steps-post")

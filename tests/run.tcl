@@ -356,7 +356,7 @@ test sweep-table {failed steps are counted and say why, the others print their r
 *9.50  failed: 0 folders*
 *9.75  failed: *unparsed line*
 *10.00        30      +2.295       29          +1      no
-*10.25  failed: 0 folders of cal*}
+*10.25  failed: 0 folders of search*}
 
 # drain loop gain by a broken loop
 test loop-known {two-pole loop broken between a driver and a loaded input} -setup {
@@ -494,8 +494,6 @@ test noise-raw {an ascii raw file reads back, and one cut short fails} -setup {
         [catch {noise_groups::read_raw [noise_raw_case build/tests/noise_short.raw 5]} message] $message
 } -result {{frequency {1.000000000000000e+03 1.000000000000000e+04} onoise_spectrum {2.0e-12 2.0e-12} onoise_rsp {2.0e-12 2.0e-12}} 1 {build/tests/noise_short.raw holds 6 words for 2 points of 3 vectors}}
 
-set passed $::tcltest::numTests(Passed)
-set failed $::tcltest::numTests(Failed)
 # decisions of a search: residues, strobe margin and delay, node common mode
 test decisions-known {residue at each falling edge, shortest margin, longest delay, cm range} -body {
     set figures [case decisions_known]
@@ -690,6 +688,8 @@ test fit-near-codes {four codes around a balance, inside the DAC} -body {
     list [fit::near_codes 33.6] [fit::near_codes 1.2] [fit::near_codes 62]
 } -result {{28 32 36 40} {0 4 8 12} {51 55 59 63}}
 
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
 cleanupTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
