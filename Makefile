@@ -43,16 +43,32 @@ rules: build/layout/rb_ota.gds
 	tclsh tests/layout_rules.tcl
 	tclsh layout/rules.tcl build/layout/rb_ota.gds rb_ota
 
+# rb_ota's extraction with its parallel MOS fingers merged, which every bench simulates (the
+# extracted key of its [[cell]]). signoff extract copies that key's netlist when it is set, so
+# Magic's netlist is taken from a copy of the configuration without it.
+OTA_NETLIST := build/extracted/rb_ota_merged.spice
+OTA_MAGIC := build/extracted/magic
+
+$(OTA_MAGIC)/rb_ota.spice: build/layout/rb_ota.gds spice/rb_ota.spice spice/rb_gm.spice signoff/rb_ota.toml
+	mkdir -p $(OTA_MAGIC)
+	grep -v '^extracted *=' signoff/rb_ota.toml > $(OTA_MAGIC)/rb_ota.toml
+	rm -f $@
+	signoff extract $(OTA_MAGIC)/rb_ota.toml rb_ota --to $(OTA_MAGIC)
+
+$(OTA_NETLIST): $(OTA_MAGIC)/rb_ota.spice layout/merge_fingers.tcl
+	tclsh layout/merge_fingers.tcl $< $@
+
 layout-png: build/layout/rb_ota.gds
 	klayout -b -r layout/png.py -rd gds=$< -rd png=doc/rb_ota_layout.png
 
 measure:
 	tclsh tests/run.tcl
 	tclsh tests/model.tcl
+	tclsh tests/merge_fingers.tcl
 
 test: netlist measure logic rules
 
-signoff: netlist layout
+signoff: netlist layout $(OTA_NETLIST)
 	signoff run signoff/rb_ota.toml
 	signoff run signoff/biquad.toml
 
@@ -63,12 +79,12 @@ pending:
 check: test signoff pending
 
 # the whole IP at tt: its own search, the corner frequency at the reached code, the settling time
-job: netlist
+job: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 	signoff sim $(CONFIG) enable --corner tt
 
 # the tt search with rb_cal in d_cosim and as transistor cells, run outside CI
-search-agree: netlist
+search-agree: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) cal cal_cells --corner tt --samples 0 -j 2 --out build/search_agree
 
 clean:
@@ -83,32 +99,32 @@ CLOCK_STEPS := 0.98,1.02
 DUTY_STEPS := 0.48,0.52
 
 .PHONY: sweep-ibias sweep-clock sweep-duty sweep-load
-sweep-ibias: netlist
+sweep-ibias: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at ibias_ua=$(IBIAS_STEPS) \
 		-j 5 --out build/sweep_ibias || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_ibias tt ibias_ua $(IBIAS_STEPS)
 
-sweep-clock: netlist
+sweep-clock: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at fclk_mhz=$(CLOCK_STEPS) \
 		-j 3 --out build/sweep_clock || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_clock tt fclk_mhz $(CLOCK_STEPS)
 
-sweep-duty: netlist
+sweep-duty: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) cal balance --corner tt --samples 0 --at duty=$(DUTY_STEPS) \
 		-j 3 --out build/sweep_duty || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_duty tt duty $(DUTY_STEPS)
 
 # the self-calibrated rejection at tt with 0.9 and 1.1 pF per side
-sweep-load: netlist
+sweep-load: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) job --corner tt --samples 0 --at cload_pf=0.9,1.1 -j 2 --out build/sweep_load
 
 # the drain loop's step response at tt against its loop gain; outside CI
 .PHONY: reg-step noise-groups
-reg-step:
+reg-step: $(OTA_NETLIST)
 	signoff sim $(CONFIG) reg --corner tt --samples 0 --at step_mv=5 --out build/reg_step
 
 # output noise at tt by device group, an estimate; outside CI
-noise-groups:
+noise-groups: $(OTA_NETLIST)
 	signoff sim $(CONFIG) noise_groups --corner tt --samples 0 --out build/noise_groups
 	cat build/noise_groups/spec/noise_groups/tt/command.log
 
@@ -116,7 +132,7 @@ noise-groups:
 OFFSET_CODE := 31
 
 .PHONY: offset-residue
-offset-residue: netlist
+offset-residue: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) offset_residue --corner tt --samples 0 --at code=$(OFFSET_CODE) \
 		--out build/offset_residue
 
@@ -133,10 +149,10 @@ TEMPS := $(shell seq -s, -40 5 85),27
 MODEL_TT := build/model_blocks/spec/model_blocks/tt/model.params
 
 .PHONY: model-blocks model-temp model-hd3 model-draws
-model-blocks:
+model-blocks: $(OTA_NETLIST)
 	signoff sim $(CONFIG) model_blocks --corner tt --samples 0 --out build/model_blocks
 
-model-temp:
+model-temp: $(OTA_NETLIST)
 	signoff sim $(CONFIG) model_blocks --corner tt --samples 0 --at temp=$(TEMPS) -j 6 \
 		--out build/model_temp
 	tclsh benches/model_sweeps.tcl temp build/model_temp
@@ -150,7 +166,7 @@ model-draws: model-blocks
 # the datasheet's plots: the calibrated response at the five corners and the tt search from the
 # transistor runs of the model bench, HD3 and retained-code f0 from the model; outside CI
 .PHONY: plots
-plots: netlist model-hd3 model-temp layout-png
+plots: netlist $(OTA_NETLIST) model-hd3 model-temp layout-png
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 \
 		--out build/plots
 	python3 doc/plots.py build/plots build/model_blocks/hd3_amplitude.csv \
