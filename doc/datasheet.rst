@@ -150,7 +150,10 @@ comparator and references are off outside the search.
 With en low every analog block is off and the code is kept. The next rising en with a valid code
 applies it at once and raises ready two clock edges later, with no search. A retained code is
 valid at the temperature where it was set; recal must be raised after a temperature change (see
-the retained-code table below). With ovr high, code_in is applied and no search starts.
+the retained-code table below). With ovr high, code_in is applied and no search starts. A search
+that ovr interrupts is aborted as if en had fallen: the trial code and the step counter clear, and
+no searched code is marked valid. A full search starts at the first clock edge after ovr falls.
+While ovr stays high, ready rises for the pin code three clock edges after the abort, as in a wake.
 
 Electrical characteristics
 --------------------------
