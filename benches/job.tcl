@@ -1,6 +1,8 @@
 # the whole IP at tt from a fresh clone: builds what the benches simulate, runs the search with
 # the corner frequency at its code and the enable bench side by side, and prints a line as each
 # phase starts and ends
+source [file join [file dirname [info script]] sweep.tcl]
+
 namespace eval job {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable start [clock milliseconds]
@@ -24,21 +26,14 @@ proc job::build {name target} {
     say "$name: ended"
 }
 
-# the figures of one bench from signoff sim's line "BENCH tt: name=value, name=value"
-proc job::figures {bench text} {
-    foreach line [split $text \n] {
-        if {[regexp "^$bench tt: (.*)\$" $line -> rest]} {
-            set result [dict create]
-            foreach pair [split $rest ,] {
-                if {![regexp {^\s*([a-z][a-z0-9_]*)=(\S+)\s*$} $pair -> name value]} {
-                    error "unreadable figure in: $line"
-                }
-                dict set result $name $value
-            }
-            return $result
-        }
+# the four figures, from the lines that each bench printed into its run folder
+proc job::results {out} {
+    set result {}
+    foreach {bench name} {search code search f0_khz search f0_err_pct enable t_settle_us} {
+        set log [file join $out $bench spec $bench tt command.log]
+        lappend result $name [sweep::figure [sweep::log_figures $log] $name $log]
     }
-    error "signoff sim printed no figures for $bench"
+    return $result
 }
 
 # each bench in its own signoff sim, so each one's end is seen
@@ -68,7 +63,6 @@ proc job::watch {} {
         dict set text $bench ""
     }
     set last [clock seconds]
-    set results [dict create]
     while {[dict size $running] > 0} {
         after 2000
         foreach {path message} $events {
@@ -90,7 +84,6 @@ proc job::watch {} {
                 puts [dict get $text $bench]
                 error "$bench failed; its runs are in $out/$bench"
             }
-            dict set results $bench [figures $bench [dict get $text $bench]]
             say [expr {$bench eq "search" ? "corner frequency at the reached code: ended" : "enable at tt: ended"}]
             set last [clock seconds]
         }
@@ -99,24 +92,24 @@ proc job::watch {} {
             set last [clock seconds]
         }
     }
-    return $results
 }
 
 proc job::main {} {
     build "logic netlist" netlist
     build "rb_ota layout and extraction" extracted
-    set results [watch]
+    watch
+    variable root
+    variable out
+    set figures [results [file join $root $out]]
     say "done"
-    foreach {bench name} {search code search f0_khz search f0_err_pct enable t_settle_us} {
-        set figures [dict get $results $bench]
-        if {![dict exists $figures $name]} {
-            error "$bench printed no $name"
-        }
-        puts "$name = [dict get $figures $name]"
+    foreach {name value} $figures {
+        puts "$name = $value"
     }
 }
 
-if {[catch job::main message]} {
-    puts stderr "job: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch job::main message]} {
+        puts stderr "job: $message"
+        exit 1
+    }
 }

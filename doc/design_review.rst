@@ -332,3 +332,124 @@ which must be followed by a full search before ready, is in that bench, and the 
 same bench, with the eight decisions of rb_cal. The model's own search lands on the transistors'
 code at all five corners (README), and over 1,000 draws of the comparator's and the replica's
 offsets at their budgets it lands on codes 33 to 35 at tt.
+
+Review of the second build
+--------------------------
+
+The built design was read and simulated at ss_hot and ff_cold with the phase controls, the
+integration node, the comparator and vtune saved, and its f0 error was taken apart term by term
+with the real-number model's block runs at every corner. R13 and R16 are fixed in this release.
+R9 to R12, R14 and R15 belong to the tuning loop's next revision (a T/2 timer, decisions on a
+frozen node, C_int that tracks the nodes, and the replica drawn as the filter's OTA), and stay
+open until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - The window is the clock's high phase, so gm = C_int / T_high and a 45% clock gives +10.9%
+       at tt (model search).
+     - breaks f0 with a real clock
+     - A window of exactly T/2 from a ramp timer timed from rising edges (next revision).
+     - Open. ``make sweep-duty`` records 48% and 52% today (+5.57% and -4.84%).
+   * - R10
+     - C_sc is cmim alone while the nodes are about two thirds cmim, so the cap corners move f0 by
+       +3.0 to +3.1% at ss and -3.5 to -3.7% at ff.
+     - stretch row missed at ss_hot and ff_cold
+     - C_int of the same kinds of capacitance as the nodes (next revision).
+     - Open. ``cal`` at five corners; ``make crossings`` records the cap_cmim corners.
+   * - R11
+     - The window opens eight slow stages after R while the comparator samples two stages after
+       F, with the replica still integrating.
+     - corner spread
+     - Decide on a frozen node, precharge and auto-zero from the strobe (next revision).
+     - Open.
+   * - R12
+     - The replica's M1 is one schematic device against the filter's four drawn fingers: 9.5 to
+       12.1% more gm.
+     - corner spread
+     - rb_rep drawn with rb_ota's rb_gm layout (next revision).
+     - Open. The lock's rb_rep limits are copied and not yet read.
+   * - R13
+     - ovr raised during a search let it run on and latch its last trial: balance at 40, ovr high
+       from 4 to 7 us, code 58 kept valid with ready high.
+     - wrong retained code
+     - ovr aborts a search as pd_n does. The step counter and ready clear at the next clk edge,
+       the trial code clears at once (its flip-flops are cleared by pd_n and not ovr), a search
+       cannot finish under ovr, and valid stays low. A full search starts at the first edge after
+       ovr falls.
+     - Logic bench, case "ovr at step N": ovr raised in each of the ten steps of a search, held
+       for four edges and for one, then a full search from code 32 checked code by code. It gave
+       412 failures on the previous rb_cal and none on this one. ``flow`` reruns with the new
+       clear timed as recovery and removal against strobe.
+   * - R14
+     - vrefp and vrefn move about -240 mV when the precharge releases.
+     - about 0.2 to 0.5% of f0
+     - Low-impedance references while tuning (next revision).
+     - Open.
+   * - R15
+     - The strobe reaches rb_cal 5.76 ns after the decision at ff_cold.
+     - thin timing margin
+     - At least 10 ns at the pins (next revision).
+     - Open. The search deck prints the strobe's margin over the comparator's resolution today.
+   * - R16
+     - ``make job`` stopped at once on a fresh clone, since it did not build the rb_ota layout,
+       and then printed nothing for about 11 minutes.
+     - a new user's first run fails
+     - ``make job`` builds the logic netlist, the layout and its extraction, and prints a line as
+       each phase starts and ends, with elapsed seconds, then the four figures.
+     - ``make job`` in a fresh clone with an empty HOME (README).
+
+Review of the third plan
+------------------------
+
+W1 to W4 concern the next revision of the tuning loop and stay open until it lands. W5 is fixed
+in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Analog phases timed from clk's level: a 40% clock shorts the replica 120 ns before W.
+     - breaks the duty independence
+     - Every analog phase timed from the opening, W and the strobe (next revision).
+     - Open.
+   * - W2
+     - C_sc moves 150 mV in about 440 ns from 15 kohm taps and is 8 to 11 mV short at release.
+     - corner spread
+     - Followers or sources of at most 8 kohm (next revision).
+     - Open.
+   * - W3
+     - Tracking with eight agreeing decisions toggles between two codes when the balance lies
+       inside a step.
+     - breaks f0 in tracking
+     - A one-code dead band (tracking mode).
+     - Open.
+   * - W4
+     - The corner budgets did not close, and two ramp sources would set the window by their
+       ratio.
+     - stretch row unreachable as planned
+     - C_int with a fixed part for the load, one ramp and one capacitor (next revision).
+     - Open.
+   * - W5
+     - Separate hd3, job, noise and model benches each ran a whole-circuit search at every
+       corner, and the model's planted fault reran one more: the whole CI took about 366 CPU
+       minutes against 200.
+     - CI cannot land on 2 cores
+     - One search per corner (``cal``) feeds every calibrated figure, the mismatch samples run
+       the lighter ``search``, every planted fault aims at a short bench, idle simulated time is
+       cut, and rb_ota is simulated from its merged extraction.
+     - The whole CI's CPU minutes, measured by GNU time in ``.ci/run`` and recorded in the
+       README.

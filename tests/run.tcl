@@ -688,6 +688,19 @@ test fit-near-codes {four codes around a balance, inside the DAC} -body {
     list [fit::near_codes 33.6] [fit::near_codes 1.2] [fit::near_codes 62]
 } -result {{28 32 36 40} {0 4 8 12} {51 55 59 63}}
 
+# the four figures of make job, from its two run folders
+test job-results {code and f0 from the search, the settling time from enable} -setup {
+    source benches/job.tcl
+} -body {
+    job::results tests/cases/job
+} -result {code 34 f0_khz 501.18 f0_err_pct 0.24 t_settle_us 10.99}
+
+test job-results-missing {a bench that printed no figure fails} -setup {
+    source benches/job.tcl
+} -body {
+    job::results tests/cases/job_missing
+} -returnCodes error -result {tests/cases/job_missing/enable/spec/enable/tt/command.log: no figure t_settle_us}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests

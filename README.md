@@ -49,6 +49,60 @@ d_cosim (`benches/cosim/rb_cal.spice`), with every crossing through an sg13g2_bu
 level on vddc, so the analog blocks still see a real driver and load; this cut the tt search
 from 462 s to 175 s of CPU. `make search-agree` runs the tt search both ways.
 
+## Results
+
+All figures below come from the whole CI run of this landing (`bash .ci/run` in a clean clone
+with an empty HOME, on 2026-12-26, `signoff run signoff/biquad.toml`, verdict SIGNOFF PASS), at
+five corners and 12 mismatch samples at tt. rb_ota is its extracted layout in every bench (its
+drain loop also on the block alone, `signoff run signoff/rb_ota.toml`, SIGNOFF PASS); every other
+block is its schematic, which is why signoff labels the rows "on the schematic". Every row prints a
+figure at every corner that the specification asks for.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
+|---|---|---|---|---|---|---|---|
+| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +0.24 | +2.30 | +3.97 | -4.80 | -0.85 | met; the stretch is missed at ss_hot and ff_cold |
+| cal_code, cal.code | 2 to 61 | 34 | 19 | 57 | 5 | 45 | met |
+| f0_mc, cal.f0_err_pct, 12 samples | ±6 at 3 sigma | -2.29 to +2.42 at 3 sigma (samples -1.36 to +1.54) | | | | | met |
+| hd3, hd3.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 | -67.7 | -74.4 | -69.2 | -75.6 | met |
+| enable, enable.t_settle_us (us) | 15 | 10.99 | 10.99 | 10.99 | 10.99 | 11.22 | met |
+| vcm_search, enable.vcm_dev_mv (mV) | 10 | 1.38 | 1.08 | 0.77 | 1.79 | 1.74 | met |
+| wake, wake.t_settle_us (us) | 5 | 3.80 | 3.60 | 3.13 | 3.94 | 3.65 | met |
+| startup, startup.t_settle_us (us) | 15 | 10.50 | 10.50 | 10.50 | 10.50 | 10.74 | met |
+| supply, supply.idd_ua (uA) | 330 | 228.9 | | | | | met |
+| powerdown, pdown.ipd_ua (uA) | 2 | | | | | 1.26 | met (0.007 of it on vdda) |
+| dac_span, dac.span_ratio | at least 3 | 4.46 | 4.45 | 4.47 | 4.45 | 4.47 | met |
+| job_tt, job, job.reject_db (dB) | at least 20 | 22.96 | 22.68 | 22.24 | 23.92 | 23.05 | met |
+| reg_pm, reg.pm_deg | at least 45 | 62.5 | 64.0 | 61.5 | 63.3 | 61.1 | met |
+| cmfb_pm, cmfb.pm_deg | at least 45 | 57.3 | 60.5 | 51.6 | 70.3 | 55.5 | met |
+| cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.89 | 2.95 | 1.76 | 3.16 | 2.26 | met |
+| noise, noise.out_uvrms (uV), estimate from .noise | reported | 674 | 520 | 472 | 960 | 837 | gates nothing |
+| model, model.f0_diff_pct (%) | ±3 | -0.10 | -0.13 | -0.10 | -0.10 | -0.21 | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
+| flow_drc, flow_setup, flow_hold | 0, at least 0, at least 0 | 0 violations, 3.257 ns, 0.198 ns | | | | | met (slow and fast inside the flow) |
+
+At tt the search lands on code 34 with the corner at 501.2 kHz and Q 0.711. The strobe comes at
+least 5.9 ns after the comparator resolves (ff_cold) and at most 29 ns after the falling edge
+(ss_hot), and the integration node's common mode at the decisions stays within 60 mV of vcm.
+The corners spread f0 from -4.80% to +3.97%, wider than the 4.6% of the first loop A on the
+schematic: the resized loop A and the drawn block's capacitance, which is not cmim, both add to
+it (`doc/failures.rst`). The mismatch samples now spread by 0.78% per sigma, since the replica's
+loads cancel its offset in every decision and loop A's drain offset is 0.45 to 0.55 mV per side.
+Start-up needed the third integration setting at ss_cold and ff_cold and the second at ff_hot;
+every other run completed in the first.
+
+## Getting started
+
+The project needs the IHP SG13G2 kit in `$PDK_ROOT`, the OpenROAD flow in `$FLOW_HOME`, ngspice,
+Yosys, Icarus Verilog, Magic, KLayout, netgen, Tcl, GNU make and GNU time, and `signoff`, the
+sign-off command of this workplace (`signoff help`). `.ci/run` checks that each is there.
+
+| command | what it does |
+|---|---|
+| `make job` | the whole IP at tt from a fresh clone: builds the logic netlist, the rb_ota layout and its extraction, then runs the search with the corner frequency at the reached code and the enable bench side by side, printing a line as each phase starts and ends, and last `code`, `f0_khz`, `f0_err_pct` and `t_settle_us` |
+| `bash .ci/run` | installs what is missing, builds everything, runs the measurement tests, the logic bench, the layout rule check, `signoff run signoff/rb_ota.toml` and `signoff run signoff/biquad.toml` whole, prints `signoff/pending` (the same as `make check`), and last its wall time and CPU minutes |
+
+JOB_RUN
+
 ## Ports
 
 | port | direction | level | use |
@@ -119,6 +173,28 @@ tests that plant one violation of each rule; rb_ota has none. Every whole-circui
 and 0.55 pF to node 2, so C1 and C2 were shrunk until rb_biquad at a fixed vtune came back within
 0.2% of the schematic's corner frequency.
 
+Every bench simulates rb_ota from `build/extracted/rb_ota_merged.spice`, the `extracted` key of
+its cell in each configuration. `layout/merge_fingers.tcl` generates it from Magic's netlist
+(`make extracted`): parallel fingers (same model, length, finger width, gate, bulk and
+drain-source pair in either order) become one device with ng fingers and the summed width and
+junction areas and perimeters, the eight shorted dummies are dropped, and every capacitor,
+resistor and net name is kept. The kit's models take w and the junction sizes as totals over ng,
+and a short operating point in `tests/merge_fingers.tcl` gives the same current for both
+netlists to 1e-4. The 111 MOS fingers become 54 devices, and the wiring stays at 1,988 fF and 456
+capacitors. Because the key is set, `signoff extract` copies that netlist, so the Makefile takes
+Magic's from a copy of `signoff/rb_ota.toml` without the key. Sign-off matches the merged netlist
+against the schematic and compares its capacitance with Magic's. A merged device has one mismatch
+draw, with the sigma of its whole area, as the schematic's repeated units add up to.
+
+One run each of `cal` at tt, ss_hot and ff_cold on both netlists (before the cal bench took on
+the tone, two-tone, noise and model runs) reached the same codes, and f0 moved by at most 0.014%:
+
+| corner | code, Magic / merged | f0 (kHz), Magic | f0 (kHz), merged | f0 moved | CPU s, Magic / merged |
+|---|---|---|---|---|---|
+| tt | 34 / 34 | 501.176 | 501.225 | +0.010% | 309 / 230 |
+| ss_hot | 57 / 57 | 519.847 | 519.920 | +0.014% | 286 / 212 |
+| ff_cold | 5 / 5 | 476.005 | 476.040 | +0.007% | 328 / 239 |
+
 ## Real-number model
 
 `rtl/rb_biquad_model.sv` models the DAC (a table of its 64 tap voltages), each transconductor
@@ -136,7 +212,7 @@ residue at the end of a window is dv_ref (gm t_win - csc) / c_int, with t_win = 
 t_edge, and the comparator says up while the residue is below its offset. rb_cal itself runs the
 model's search.
 
-The bench `model` (`benches/model.tcl`) takes every parameter from block runs at the corner
+The bench `cal` takes every parameter from block runs at the corner (`benches/model.tcl`)
 (`benches/model_*.sp`, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so with the extracted
 rb_ota): the DAC's taps and the reference step at the pin code, gm of one rb_ota at eight vtunes
 with its outputs held by its node's divider and large capacitors, the replica's residues at four
@@ -144,10 +220,10 @@ codes across the DAC and then at four codes around the balance they find (read w
 comparator starts to evaluate, 7.7 ns after the falling edge at tt), the two node admittances and
 the in-place transconductances of rb_biquad at 500 kHz at the tap nearest that balance, and the
 third harmonic of one rb_ota at 0.3 V peak. The parameter arithmetic is in
-`benches/lib/model_fit.tcl`, with tests in `tests/run.tcl`. The bench then runs the transistors'
-own search and AC at the reached code, and the model's own search and filter, and prints
-`f0_diff_pct`, the model's calibrated f0 over the transistors'. Every figure that the model prints
-starts with `model_`.
+`benches/lib/model_fit.tcl`, with tests in `tests/run.tcl`. After its own search and AC at the
+reached code, `cal` runs the model's search and filter and prints `model_f0_diff_pct`, the
+model's calibrated f0 over the transistors'. Every figure that the model prints starts with
+`model_`. The bench `model_blocks` runs the block runs alone, for the model's sweeps.
 
 From the CI run of this landing (extracted rb_ota, every other block its schematic). The model
 lands on the transistors' code at every corner, and the filter part of the model is within 0.21%
@@ -161,11 +237,7 @@ of the transistors' AC run:
 | ff_cold | 5 | 476.01 | 5 | 475.55 | -0.10 | 512.4 | 15.0 | 0.988 | 0.02 |
 | ff_hot | 45 | 495.73 | 45 | 494.70 | -0.21 | 494.6 | 14.1 | 0.997 | 0.03 |
 
-The model bench takes about six minutes at tt, most of it the transistors' search. One planted
-slip, `tests/faults/idac_unit_on_ref_rail.patch`, draws the source of one idac unit on the top
-of the reference string, so idac, and with it vtune, is 20% lower while filtering than during
-the search; the model, whose taps come from the search's conditions, then disagrees with the
-transistors and the model row must fail.
+MODEL_TIME
 
 ## Logic and flow
 
@@ -187,47 +259,6 @@ counts. The flow's `make lvs` is not used. clk and strobe are both 1 MHz clocks 
 rising 20 ns after clk falls; clk_cal, the gated clock to the analog, has a load and no timing
 check.
 
-## Results
-
-All figures below come from the whole CI run of this landing (`bash .ci/run` in a clean clone
-with an empty HOME, on 2026-12-26, `signoff run signoff/biquad.toml`, verdict SIGNOFF PASS), at
-five corners and 12 mismatch samples at tt. rb_ota is its extracted layout in every bench (its
-drain loop also on the block alone, `signoff run signoff/rb_ota.toml`, SIGNOFF PASS); every other
-block is its schematic, which is why signoff labels the rows "on the schematic". Every row prints a
-figure at every corner that the specification asks for.
-
-| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
-|---|---|---|---|---|---|---|---|
-| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +0.24 | +2.30 | +3.97 | -4.80 | -0.85 | met; the stretch is missed at ss_hot and ff_cold |
-| cal_code, cal.code | 2 to 61 | 34 | 19 | 57 | 5 | 45 | met |
-| f0_mc, cal.f0_err_pct, 12 samples | ±6 at 3 sigma | -2.29 to +2.42 at 3 sigma (samples -1.36 to +1.54) | | | | | met |
-| hd3, hd3.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 | -67.7 | -74.4 | -69.2 | -75.6 | met |
-| enable, enable.t_settle_us (us) | 15 | 10.99 | 10.99 | 10.99 | 10.99 | 11.22 | met |
-| vcm_search, enable.vcm_dev_mv (mV) | 10 | 1.38 | 1.08 | 0.77 | 1.79 | 1.74 | met |
-| wake, wake.t_settle_us (us) | 5 | 3.80 | 3.60 | 3.13 | 3.94 | 3.65 | met |
-| startup, startup.t_settle_us (us) | 15 | 10.50 | 10.50 | 10.50 | 10.50 | 10.74 | met |
-| supply, supply.idd_ua (uA) | 330 | 228.9 | | | | | met |
-| powerdown, pdown.ipd_ua (uA) | 2 | | | | | 1.26 | met (0.007 of it on vdda) |
-| dac_span, dac.span_ratio | at least 3 | 4.46 | 4.45 | 4.47 | 4.45 | 4.47 | met |
-| job_tt, job, job.reject_db (dB) | at least 20 | 22.96 | 22.68 | 22.24 | 23.92 | 23.05 | met |
-| reg_pm, reg.pm_deg | at least 45 | 62.5 | 64.0 | 61.5 | 63.3 | 61.1 | met |
-| cmfb_pm, cmfb.pm_deg | at least 45 | 57.3 | 60.5 | 51.6 | 70.3 | 55.5 | met |
-| cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.89 | 2.95 | 1.76 | 3.16 | 2.26 | met |
-| noise, noise.out_uvrms (uV), estimate from .noise | reported | 674 | 520 | 472 | 960 | 837 | gates nothing |
-| model, model.f0_diff_pct (%) | ±3 | -0.10 | -0.13 | -0.10 | -0.10 | -0.21 | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
-| flow_drc, flow_setup, flow_hold | 0, at least 0, at least 0 | 0 violations, 3.257 ns, 0.198 ns | | | | | met (slow and fast inside the flow) |
-
-At tt the search lands on code 34 with the corner at 501.2 kHz and Q 0.711. The strobe comes at
-least 5.9 ns after the comparator resolves (ff_cold) and at most 29 ns after the falling edge
-(ss_hot), and the integration node's common mode at the decisions stays within 60 mV of vcm.
-The corners spread f0 from -4.80% to +3.97%, wider than the 4.6% of the first loop A on the
-schematic: the resized loop A and the drawn block's capacitance, which is not cmim, both add to
-it (`doc/failures.rst`). The mismatch samples now spread by 0.78% per sigma, since the replica's
-loads cancel its offset in every decision and loop A's drain offset is 0.45 to 0.55 mV per side.
-Start-up needed the third integration setting at ss_cold and ff_cold and the second at ff_hot;
-every other run completed in the first.
-
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). It runs
@@ -236,13 +267,6 @@ figure to the limits copied unchanged into `signoff/biquad.limits.toml`; `signof
 does the same for the drawn rb_ota with `signoff/rb_ota.limits.toml`, and adds its DRC, LVS,
 extraction and planted fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which CI prints.
-
-Two commands on a fresh machine:
-
-| command | what it does |
-|---|---|
-| `make job` | the whole IP at tt: its own search, then the corner frequency at the reached code (prints `code`, `f0_khz`, `f0_err_pct`), and the enable bench (prints `t_settle_us`) |
-| `bash .ci/run` | installs what is missing, builds the logic netlist and the rb_ota layout, runs the measurement tests, the logic bench, the layout rule check, `signoff run signoff/rb_ota.toml` and `signoff run signoff/biquad.toml` whole, and prints `signoff/pending` (the same as `make check`) |
 
 The whole CI run of this landing (`bash .ci/run` in a clean clone with an empty HOME, on
 2026-12-26) took 70.1 minutes on 8 cores (4204 s from `make check` to its end; `signoff run`'s
