@@ -533,6 +533,26 @@ test deviation-empty {a window with no sample fails} -body {
     case deviation_empty
 } -returnCodes error -match glob -result {*holds no sample*}
 
+# relative shift of vtune between the tuning on and off, for the dac bench
+test shift-known {a fall and a rise of 5% from 200 mV} -body {
+    set figures [case shift_known]
+    list [near [dict get $figures dn_pct] -5 0.01] [near [dict get $figures up_pct] 5 0.01]
+} -result {1 1}
+
+# ngspice writes the missing figure's error ahead of the script's own, so both are looked for
+proc shift_failure {name} {
+    set text [exec ngspice -b tests/cases/$name.sp 2>@1]
+    list [catch {ngspice::check_log $text}] [regexp -line {^Error: the .*} $text message] $message
+}
+
+test shift-empty {a window with no sample fails} -body {
+    shift_failure shift_empty
+} -result {1 1 {Error: the compared window holds no sample}}
+
+test shift-zero {a reference at 0 V fails} -body {
+    shift_failure shift_zero
+} -result {1 1 {Error: the reference value is not positive}}
+
 # the search and the measurement deck must draw the same mismatch
 proc drain_errors {values} {
     set figures [dict create]
