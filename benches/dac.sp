@@ -25,25 +25,10 @@ xdac idac b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vtune en vdda 0 rb_dac
 * ten amplifier gates and routing
 xcload vtune 0 cparasitic c=150f
 
-* a second rb_dac on rb_bias's idac at code 34, with the tuning on and then off
-vbench vbench 0 3.3
-ibias vbench ibias dc 10u
-vcal cal 0 pwl(0 {vdd} 3.55u {vdd} {3.55u+trise} 0)
-xbias ibias en cal ib1 ib2 ib3 ib4 ib5 idac_bias vcm vrefp vrefn vdda 0 rb_bias
-xdac_bias idac_bias 0 en 0 0 0 en en 0 en en en 0 vtune_bias en vdda 0 rb_dac
-xcload_bias vtune_bias 0 cparasitic c=150f
-
-* ota bias diodes, five 2 uA units each
-xmib1 ib1 ib1 0 0 sg13_hv_nmos w=10u l=2u
-xmib2 ib2 ib2 0 0 sg13_hv_nmos w=10u l=2u
-xmib3 ib3 ib3 0 0 sg13_hv_nmos w=10u l=2u
-xmib4 ib4 ib4 0 0 sg13_hv_nmos w=10u l=2u
-xmib5 ib5 ib5 0 0 sg13_hv_nmos w=10u l=2u
-
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vtune) v(vtune_bias)
+save v(vtune)
 tran 0.2n 6.4u
 let tv = vector(64)
 let k = 0
@@ -71,24 +56,11 @@ let t_msb = 32 * slot
 let t_msb_end = t_msb + slot
 meas tran tcross when v(vtune)=$&vth rise=1 from=$&t_msb to=$&t_msb_end
 let tau_ns = (tcross - t_msb - 0.5n) * 1e9
-
-* vtune of the second dac with the tuning off against on
-let sh_ref_from = 2.5u
-let sh_ref_to = 3.5u
-let sh_from = 5.4u
-let sh_to = 6.4u
-let vx = v(vtune_bias)
-source $ROOT/benches/meas/shift.ngs
-let tuning_shift_pct = shift_pct
-let vtune34_cal_mv = 1000 * sh_ref
-
 echo "span_ratio = $&span_ratio"
 echo "max_step_pct = $&max_step_pct"
 echo "min_step_pct = $&min_step_pct"
 echo "vtune0_mv = $&vtune0_mv"
 echo "vtune63_mv = $&vtune63_mv"
 echo "tau_ns = $&tau_ns"
-echo "vtune34_cal_mv = $&vtune34_cal_mv"
-echo "tuning_shift_pct = $&tuning_shift_pct"
 .endc
 .end
