@@ -142,8 +142,8 @@ offset-residue: netlist $(OTA_NETLIST)
 CROSSINGS := ss_cold_high,ff_hot_low,tt_res_wcs,tt_res_bcs,tt_cap_wcs,tt_cap_bcs
 
 .PHONY: crossings
-crossings: netlist
-	signoff sim signoff/crossings.toml cal dac reg cmfb cmlatch --corner $(CROSSINGS) --samples 0 \
+crossings: netlist $(OTA_NETLIST)
+	signoff sim signoff/crossings.toml search dac tuning reg cmfb cmlatch --corner $(CROSSINGS) --samples 0 \
 		-j 6 --out build/crossings
 
 # records of the real-number model, from block runs at tt; outside CI
