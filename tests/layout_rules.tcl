@@ -4,25 +4,13 @@ configure -verbose {pass error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/files.tcl
 source layout/rules.tcl
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] layout_rules.[pid]]
 file delete -force $scratch
 file mkdir $scratch
 exec klayout -b -r tests/cases/rules_cases.py -rd out=$scratch 2>@1
-
-proc slurp {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-proc spill {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
 
 # runs the checker as a command: its exit code, the rules it reported and its output
 proc checker {gds {top rules_case}} {

@@ -4,6 +4,7 @@ configure -verbose {pass error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/files.tcl
 source layout/merge_fingers.tcl
 source benches/lib/ngspice.tcl
 
@@ -11,19 +12,6 @@ set scratch [file join $root build tests merge_fingers]
 file delete -force $scratch
 file mkdir $scratch
 set known tests/cases/fingers_known.spice
-
-proc slurp {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-proc spill {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
 
 # runs the script as a command: its exit code and its output
 proc merge_run {in out} {

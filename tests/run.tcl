@@ -4,14 +4,8 @@ configure -verbose {pass error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/files.tcl
 source benches/lib/ngspice.tcl
-
-proc slurp {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
 
 # runs a case deck from the project root and returns its figures
 proc case {name} {

@@ -237,7 +237,12 @@ of the transistors' AC run:
 | ff_cold | 5 | 476.01 | 5 | 475.55 | -0.10 | 512.4 | 15.0 | 0.988 | 0.02 |
 | ff_hot | 45 | 495.73 | 45 | 494.70 | -0.21 | 494.6 | 14.1 | 0.997 | 0.03 |
 
-MODEL_TIME
+The model's block runs add about two and a half minutes to `cal` at tt. One planted slip,
+`tests/faults/idac_unit_on_ref_rail.patch`, draws the source of one idac unit on the top of the
+reference string. That unit conducts only while the tuning is on, so vtune at any code is 16 to
+18% lower while filtering than during the search. It is aimed at the short tuning bench, whose
+tuning_shift row it fails at every corner (-16.4% to -17.9%), and no longer at the model row,
+which would rerun a search at every corner.
 
 ## Logic and flow
 
@@ -246,7 +251,12 @@ analog, with the parameters of `tests/cases/model_typical.params`, whose numbers
 It moves the balance across every code from 0 to 64 by scaling csc, checks each search's code
 against the model's own static decisions, and keeps the cases of the review: a recal request, a
 search that en aborts, which must be followed by a full search before ready, the pin code, a wake
-without a search, and the DAC lagging by one window. The reset test counts every unknown output.
+without a search, and the DAC lagging by one window. In the ovr case, ovr rises in each of the ten
+steps of a search at balance 40 and stays high for four edges and then for one. While it is high
+the pin code must show and the trial code, valid and the retained code must stay cleared, and
+once it falls a full search from code 32 must follow, checked code by code. The previous rb_cal,
+which let a search run on under ovr, failed this case 412 times. The reset test counts every
+unknown output.
 
 `flow/run.tcl` takes rb_cal through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform
 ihp-sg13g2) with the settings in `flow/config.mk` and `flow/constraint.sdc`: slow and fast
@@ -257,7 +267,8 @@ hold slack from OpenSTA with one corner loaded at a time. The deck's density and
 (14 on this block) are left out of the count, since fill is added at chip level; every other rule
 counts. The flow's `make lvs` is not used. clk and strobe are both 1 MHz clocks in the SDC, strobe
 rising 20 ns after clk falls; clk_cal, the gated clock to the analog, has a load and no timing
-check.
+check. ovr clears the trial flip-flops without a clock, and its input delay times that clear
+against strobe as recovery and removal checks.
 
 ## Sign-off
 
@@ -291,15 +302,22 @@ carries 1 pF. The whole-circuit decks go through `benches/whole.tcl` and the sea
 (gear at reltol 1e-4 with KLU, then with Sparse, then with KLU and a 7 ns maximum step, then at
 reltol 1e-3 with looser absolute tolerances) and move to the next only when ngspice stops with
 "timestep too small" (see `doc/failures.rst`); each prints the attempt that completed. A deck
-that sets its own rshunt keeps it through every setting. In the CI run of this landing, start-up needed the third setting at ss_cold and ff_cold and the
-second at ff_hot, and five analog-only measurement decks at the reached code (two of cal, one
-each of hd3, job and noise) the second; every search completed in the first. The noise figure is an
+that sets its own rshunt keeps it through every setting. LADDER_RUN The noise figure is an
 estimate from .noise at the calibrated code, and gates nothing.
+
+`cal` searches once at each corner and then runs, at the reached code, the AC (corner frequency,
+Q and DC gain), one coherent 20 us period of a 0.6 Vpp tone at 50 kHz after a 3 us settle (HD3),
+the same for two 0.2 Vpp tones at 50 kHz and 2 MHz (the rejection), .noise, and the real-number
+model's block runs, search and filter. The mismatch samples run `search`, which stops after the
+AC. enable, wake, startup and supply each start the IP in their own way and run their own search.
+The tuning bench holds rb_dac at code 34 on rb_bias's own idac and reads vtune with the tuning on
+and off, since the search sets the code with the reference string on and the filter runs with it
+off, and f0 follows vtune one for one (row tuning_shift, ±0.5%).
 
 The search deck also prints the residue at the end of each of its eight windows, the strobe's
 shortest margin over the comparator's resolution and its longest delay after the falling edge,
-and the integration node's common mode at the decisions. The cal bench checks that the search and
-the AC run at its code drew the same mismatch (the differences between the two drain errors of
+and the integration node's common mode at the decisions. The search bench checks that the search
+and the AC run at its code drew the same mismatch (the differences between the two drain errors of
 each filter transconductor, which only the draw sets, agree within 0.3 mV in a mismatch sample).
 
 Run times at tt in the CI run of this landing, one ngspice thread each, eight runs at a time on
@@ -323,9 +341,10 @@ as its analog, which fails on any wrong code or ready and on any unknown output 
 (`tests/cases/cosim_pins.sp`, in `make measure`) checks the bit order of the d_cosim view: pin
 code 37 must read back as 37 (reversed bits would read 41), and pd_n must follow en. One planted
 circuit fault, `tests/faults/dac_base_slip.patch`, must turn the dac_span row into a failure,
-a second, `tests/faults/idac_unit_on_ref_rail.patch`, the model row, one planted logic slip,
+a second, `tests/faults/idac_unit_on_ref_rail.patch`, the tuning_shift row, one planted logic slip,
 `tests/faults/valid_kept_at_start.patch`, the logic bench, and one planted layout slip (above) the
-lvs check of rb_ota.
+lvs check of rb_ota. Each fault reruns only its own short bench at every corner, and none reruns
+a search.
 
 ## Runs outside CI
 
