@@ -444,7 +444,7 @@ Real-number model
 A real-number SystemVerilog model (``rtl/rb_biquad_model.sv``) describes the DAC, the
 transconductors, the filter, the replica and the comparator. Its parameters come from block runs
 of the transistor circuit at the same corner, and rb_cal itself runs its search. The bench
-``model`` of the CI run compares its calibrated corner frequency with the transistors' own search
+``cal`` of the CI run compares its calibrated corner frequency with the transistors' own search
 and AC run at every corner:
 
 .. list-table::

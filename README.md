@@ -51,44 +51,56 @@ from 462 s to 175 s of CPU. `make search-agree` runs the tt search both ways.
 
 ## Results
 
-All figures below come from the whole CI run of this landing (`bash .ci/run` in a clean clone
+Every figure below comes from one whole CI run of this release (`bash .ci/run` in a clean clone
 with an empty HOME, on 2026-12-26, `signoff run signoff/biquad.toml`, verdict SIGNOFF PASS), at
-five corners and 12 mismatch samples at tt. rb_ota is its extracted layout in every bench (its
-drain loop also on the block alone, `signoff run signoff/rb_ota.toml`, SIGNOFF PASS); every other
-block is its schematic, which is why signoff labels the rows "on the schematic". Every row prints a
-figure at every corner that the specification asks for.
+five corners and 12 mismatch samples at tt, with the last release's CI run in parentheses. rb_ota
+is its extracted layout in every bench (its drain loop also on the block alone, `signoff run
+signoff/rb_ota.toml`, SIGNOFF PASS); every other block is its schematic, which is why signoff
+labels the rows "on the schematic". Every row prints a figure at every corner that the
+specification asks for.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +0.24 | +2.30 | +3.97 | -4.80 | -0.85 | met; the stretch is missed at ss_hot and ff_cold |
-| cal_code, cal.code | 2 to 61 | 34 | 19 | 57 | 5 | 45 | met |
-| f0_mc, cal.f0_err_pct, 12 samples | ±6 at 3 sigma | -2.29 to +2.42 at 3 sigma (samples -1.36 to +1.54) | | | | | met |
-| hd3, hd3.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 | -67.7 | -74.4 | -69.2 | -75.6 | met |
-| enable, enable.t_settle_us (us) | 15 | 10.99 | 10.99 | 10.99 | 10.99 | 11.22 | met |
-| vcm_search, enable.vcm_dev_mv (mV) | 10 | 1.38 | 1.08 | 0.77 | 1.79 | 1.74 | met |
-| wake, wake.t_settle_us (us) | 5 | 3.80 | 3.60 | 3.13 | 3.94 | 3.65 | met |
-| startup, startup.t_settle_us (us) | 15 | 10.50 | 10.50 | 10.50 | 10.50 | 10.74 | met |
-| supply, supply.idd_ua (uA) | 330 | 228.9 | | | | | met |
-| powerdown, pdown.ipd_ua (uA) | 2 | | | | | 1.26 | met (0.007 of it on vdda) |
-| dac_span, dac.span_ratio | at least 3 | 4.46 | 4.45 | 4.47 | 4.45 | 4.47 | met |
-| job_tt, job, job.reject_db (dB) | at least 20 | 22.96 | 22.68 | 22.24 | 23.92 | 23.05 | met |
-| reg_pm, reg.pm_deg | at least 45 | 62.5 | 64.0 | 61.5 | 63.3 | 61.1 | met |
-| cmfb_pm, cmfb.pm_deg | at least 45 | 57.3 | 60.5 | 51.6 | 70.3 | 55.5 | met |
-| cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.89 | 2.95 | 1.76 | 3.16 | 2.26 | met |
-| noise, noise.out_uvrms (uV), estimate from .noise | reported | 674 | 520 | 472 | 960 | 837 | gates nothing |
-| model, model.f0_diff_pct (%) | ±3 | -0.10 | -0.13 | -0.10 | -0.10 | -0.21 | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | | | | | met |
-| flow_drc, flow_setup, flow_hold | 0, at least 0, at least 0 | 0 violations, 3.257 ns, 0.198 ns | | | | | met (slow and fast inside the flow) |
+| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +0.25 (+0.24) | +2.30 (+2.30) | +3.98 (+3.97) | -4.79 (-4.80) | -0.87 (-0.85) | met; the stretch is missed at ss_hot and ff_cold |
+| cal_code, cal.code | 2 to 61 | 34 (34) | 19 (19) | 57 (57) | 5 (5) | 45 (45) | met |
+| f0_mc, search.f0_err_pct, 12 samples | ±6 at 3 sigma | -3.44 to +3.19 at 3 sigma, samples -2.99 to +1.09 (-2.29 to +2.42, samples -1.36 to +1.54) | | | | | met |
+| hd3, cal.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 (-72.9) | -67.7 (-67.7) | -74.4 (-74.4) | -69.2 (-69.2) | -75.6 (-75.6) | met |
+| enable, enable.t_settle_us (us) | 15 | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 11.22 (11.22) | met |
+| vcm_search, enable.vcm_dev_mv (mV) | 10 | 1.38 (1.38) | 1.08 (1.08) | 0.78 (0.77) | 1.79 (1.79) | 1.74 (1.74) | met |
+| wake, wake.t_settle_us (us) | 5 | 3.79 (3.80) | 3.62 (3.60) | 3.15 (3.13) | 3.94 (3.94) | 3.64 (3.65) | met |
+| startup, startup.t_settle_us (us) | 15 | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.73 (10.74) | met |
+| supply, supply.idd_ua (uA) | 330 | 228.8 (228.9) | | | | | met |
+| powerdown, pdown.ipd_ua (uA) | 2 | | | | | 1.21 (1.26) | met (0.007 of it on vdda) |
+| dac_span, dac.span_ratio | at least 3 | 4.46 (4.46) | 4.45 (4.45) | 4.47 (4.47) | 4.45 (4.45) | 4.47 (4.47) | met |
+| tuning_shift, tuning.tuning_shift_pct (%) | ±0.5 | below 2e-9 at every corner (new row) | | | | | met |
+| job_tt, job, cal.reject_db (dB) | at least 20 | 22.95 (22.96) | 22.68 (22.68) | 22.23 (22.24) | 23.91 (23.92) | 23.06 (23.05) | met |
+| reg_pm, reg.pm_deg | at least 45 | 62.5 (62.5) | 64.0 (64.0) | 61.5 (61.5) | 63.3 (63.3) | 61.2 (61.1) | met |
+| cmfb_pm, cmfb.pm_deg | at least 45 | 57.3 (57.3) | 60.5 (60.5) | 51.6 (51.6) | 70.3 (70.3) | 55.5 (55.5) | met |
+| cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.89 (1.89) | 2.95 (2.95) | 1.76 (1.76) | 3.13 (3.16) | 2.26 (2.26) | met |
+| noise, cal.out_uvrms (uV), estimate from .noise | reported | 674 (674) | 520 (520) | 472 (472) | 960 (960) | 837 (837) | gates nothing |
+| model, cal.model_f0_diff_pct (%) | ±3 | -0.12 (-0.10) | -0.14 (-0.13) | -0.12 (-0.10) | -0.11 (-0.10) | -0.19 (-0.21) | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 (0, 0) | | | | | met |
+| flow_drc, flow_setup, flow_hold | 0, at least 0, at least 0 | 0 violations, 3.450 ns, 0.117 ns (0, 3.257 ns, 0.198 ns) | | | | | met (slow and fast inside the flow) |
+
+Three changes move figures. rb_ota is now simulated from its merged extraction, which moves f0 by
++0.007 to +0.014% at the same codes (Layout), and the calibrated rows by no more than their last
+digit. The merged netlist also orders the devices differently, so each mismatch sample draws anew:
+the new 12 samples spread by 1.1% per sigma against 0.78% before. In the kit's models a merged
+device's threshold sigma follows its whole area, as the sum of its separate fingers' would, and two
+estimates of a sigma from 12 samples each differ by a ratio of 1.4 about one time in four. The
+second change is rb_cal's ovr abort, which synthesises to 195 cells in place of 196 with a
+different mix; the power-down current, almost all of it the cells' leakage on vddc, fell from 1.26
+to 1.21 uA, and the flow's slack moved (Logic and flow). The third is the shorter idle time before
+en and after the last reading, which changes ngspice's time steps: wake moved by up to 20 ns, one
+maximum time step, and the other settling times by less.
 
 At tt the search lands on code 34 with the corner at 501.2 kHz and Q 0.711. The strobe comes at
 least 5.9 ns after the comparator resolves (ff_cold) and at most 29 ns after the falling edge
-(ss_hot), and the integration node's common mode at the decisions stays within 60 mV of vcm.
-The corners spread f0 from -4.80% to +3.97%, wider than the 4.6% of the first loop A on the
+(ss_hot), and the integration node's common mode at the decisions stays within 40 mV of vcm.
+The corners spread f0 from -4.79% to +3.98%, wider than the 4.6% of the first loop A on the
 schematic: the resized loop A and the drawn block's capacitance, which is not cmim, both add to
-it (`doc/failures.rst`). The mismatch samples now spread by 0.78% per sigma, since the replica's
-loads cancel its offset in every decision and loop A's drain offset is 0.45 to 0.55 mV per side.
-Start-up needed the third integration setting at ss_cold and ff_cold and the second at ff_hot;
-every other run completed in the first.
+it (`doc/failures.rst`). The mismatch samples land on codes 32 to 37, since the replica's loads
+cancel its offset in every decision and loop A's drain offset is 0.45 to 0.55 mV per side.
 
 ## Getting started
 
@@ -279,17 +291,16 @@ does the same for the drawn rb_ota with `signoff/rb_ota.limits.toml`, and adds i
 extraction and planted fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which CI prints.
 
-The whole CI run of this landing (`bash .ci/run` in a clean clone with an empty HOME, on
-2026-12-26) took 70.1 minutes on 8 cores (4204 s from `make check` to its end; `signoff run`'s
-spec check 2700 s, its three planted faults 1403 s) and about 366 CPU minutes, summed over the
-bench folders, over both the aim of 30 minutes and the budget of 200 CPU minutes; it stands in
-`signoff/pending`. The new model bench takes 446 s at tt and 41 CPU minutes over the corners, and
-its planted fault as much again, since a fault reruns its row at every corner. It ended SIGNOFF
-PASS for the biquad, since every row is met and the rows of `signoff/pending` are the project's
-own, and SIGNOFF PASS for rb_ota. Its figures equal those of the first whole run of this landing,
-which failed only because the planted logic slip was read as a crash (`doc/failures.rst`), and
-those of the last landing, since no circuit changed. The last landing's CI run took 45.8 minutes
-and about 297 CPU minutes.
+The whole CI run of this release (`bash .ci/run` in a clean clone with an empty HOME, on
+2026-12-26) took 26.0 minutes on 8 cores and 171.5 CPU minutes, user and system time of every
+process of the run as GNU time reports it in `.ci/run`'s last line. `signoff run`'s spec check
+took 1,312 s and its three planted faults 139 s. The whole-circuit runs are most of it: 12 mismatch
+searches, five `cal` runs, and enable, wake and startup at five corners each. It ended SIGNOFF PASS
+for the biquad, since every row is met and the rows of `signoff/pending` are the project's own,
+and SIGNOFF PASS for rb_ota. The last release's CI run took 70.1 minutes and about 366 CPU minutes,
+since separate hd3, job, noise and model benches each ran their own search at every corner, the
+model's planted fault reran that search again, and rb_ota was simulated finger by finger. On a
+machine with 2 cores this run would take about 90 minutes (an estimate from its CPU minutes), inside CI's 120.
 
 ## Benches
 
@@ -302,7 +313,10 @@ carries 1 pF. The whole-circuit decks go through `benches/whole.tcl` and the sea
 (gear at reltol 1e-4 with KLU, then with Sparse, then with KLU and a 7 ns maximum step, then at
 reltol 1e-3 with looser absolute tolerances) and move to the next only when ngspice stops with
 "timestep too small" (see `doc/failures.rst`); each prints the attempt that completed. A deck
-that sets its own rshunt keeps it through every setting. LADDER_RUN The noise figure is an
+that sets its own rshunt keeps it through every setting. In the CI run of this release, start-up
+needed the third setting at ss_cold and ff_cold, the search of `cal` at ff_hot and the HD3 block
+run of its model at ss_hot the second, and every other run completed in the first. The noise
+figure is an
 estimate from .noise at the calibrated code, and gates nothing.
 
 `cal` searches once at each corner and then runs, at the reached code, the AC (corner frequency,
@@ -320,18 +334,17 @@ and the integration node's common mode at the decisions. The search bench checks
 and the AC run at its code drew the same mismatch (the differences between the two drain errors of
 each filter transconductor, which only the draw sets, agree within 0.3 mV in a mismatch sample).
 
-Run times at tt in the CI run of this landing, one ngspice thread each, eight runs at a time on
+Run times at tt in the CI run of this release, one ngspice thread each, eight runs at a time on
 8 cores (wall time of the bench's folder, from its first file to its last, every attempt
 included), and the sum over the bench's corners and samples:
 
 | bench | tt | all runs | bench | tt | all runs |
 |---|---|---|---|---|---|
-| cal (search, then AC) | 296 s | 90.9 min (17 runs) | enable | 337 s | 26.4 min |
-| hd3 (search, then one 20 us period) | 392 s | 32.5 min | wake | 358 s | 29.2 min |
-| job (search, then two tones) | 360 s | 30.4 min | startup | 352 s | 32.0 min |
-| noise (search, then .noise) | 276 s | 26.6 min | supply | 300 s | 5.0 min |
-| model (block runs, search, AC, model) | 446 s | 40.7 min | flow | 94 s | 1.6 min |
-| dac | 44 s | 3.8 min | reg, cmfb, cmlatch, pdown | 4 to 66 s | 5.1 min |
+| cal (search, AC, tone, two tones, noise, model) | 465 s | 42.8 min | enable | 225 s | 19.0 min |
+| search (search, AC), 12 samples | 228 s a sample | 45.6 min | wake | 262 s | 20.9 min |
+| dac | 44 s | 4.0 min | startup | 259 s | 22.9 min |
+| tuning | 1 s | 0.1 min | supply | 225 s | 3.7 min |
+| flow | 115 s | 1.9 min | reg, cmfb, cmlatch, pdown, logic | 2 to 54 s | 3.3 min |
 
 The measurement scripts (`benches/meas/*.ngs`, `benches/lib/ngspice.tcl`) have their own tests,
 `make measure` (`tests/run.tcl`, inputs in `tests/cases/`), and so do the model's own f0, gain,
