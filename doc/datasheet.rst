@@ -176,16 +176,16 @@ is its distance to the limit.
    * - Corner frequency error after the search
      - -3 dB point against 500 kHz
      - +-6%
-     - +0.24%
-     - -4.80% (ff_cold)
-     - 1.20%
+     - +0.25%
+     - -4.79% (ff_cold)
+     - 1.21%
      - extracted
    * - Corner frequency error, mismatch
      - 12 samples at tt, mean +-3 sigma
      - +-6%
      -
-     - +2.42%
-     - 3.58%
+     - -3.44%
+     - 2.56%
      - extracted
    * - Searched code
      - every corner
@@ -218,14 +218,14 @@ is its distance to the limit.
    * - Rejection
      - gain at 50 kHz less gain at 2 MHz
      - 20 dB
-     - 22.96 dB
-     - 22.24 dB (ss_hot)
-     - 2.24 dB
+     - 22.95 dB
+     - 22.23 dB (ss_hot)
+     - 2.23 dB
      - extracted
    * - Supply current, vdda
      - filtering, tt
      - 330 uA
-     - 228.9 uA
+     - 228.8 uA
      -
      - 101 uA
      - extracted
@@ -233,8 +233,8 @@ is its distance to the limit.
      - vdda and vddc, ff, 3.6 V, 85 C
      - 2 uA
      -
-     - 1.26 uA
-     - 0.74 uA
+     - 1.21 uA
+     - 0.79 uA
      - extracted
    * - vtune span
      - code 63 over code 0
@@ -247,8 +247,8 @@ is its distance to the limit.
      - broken at M3's gate
      - 45 deg
      - 62.5 deg
-     - 61.1 deg (ff_hot)
-     - 16.1 deg
+     - 61.2 deg (ff_hot)
+     - 16.2 deg
      - extracted
    * - CMFB phase margin
      - node 2
@@ -261,8 +261,8 @@ is its distance to the limit.
      - node 1 low, node 2 high
      - 5 us
      - 1.89 us
-     - 3.16 us (ff_cold)
-     - 1.84 us
+     - 3.13 us (ff_cold)
+     - 1.87 us
      - extracted
    * - vcm during the search
      - largest deviation
@@ -274,9 +274,9 @@ is its distance to the limit.
    * - Model against transistors
      - calibrated f0, model over transistors
      - +-3%
-     - -0.10%
-     - -0.21% (ff_hot)
-     - 2.79%
+     - -0.12%
+     - -0.19% (ff_hot)
+     - 2.81%
      - model
 
 Timing
@@ -299,13 +299,13 @@ Timing
    * - Wake-up with the retained code to output within 1%
      - en rising with a valid code
      - 5 us
-     - 3.80 us
+     - 3.79 us
      - 3.94 us (ff_cold)
    * - Start-up from the rails
      - rails ramping with en high, reset release to output within 1%
      - 15 us
      - 10.50 us
-     - 10.74 us (ff_hot)
+     - 10.73 us (ff_hot)
    * - Code latched after en
      - search
      -
@@ -458,34 +458,34 @@ and AC run at every corner:
      - Difference
    * - tt
      - 34
-     - 501.18 kHz
+     - 501.23 kHz
      - 34
-     - 500.65 kHz
-     - -0.10%
+     - 500.63 kHz
+     - -0.12%
    * - ss_cold
      - 19
-     - 511.48 kHz
+     - 511.49 kHz
      - 19
-     - 510.84 kHz
-     - -0.13%
+     - 510.80 kHz
+     - -0.14%
    * - ss_hot
      - 57
-     - 519.85 kHz
+     - 519.92 kHz
      - 57
-     - 519.35 kHz
-     - -0.10%
+     - 519.31 kHz
+     - -0.12%
    * - ff_cold
      - 5
-     - 476.01 kHz
+     - 476.04 kHz
      - 5
-     - 475.55 kHz
-     - -0.10%
+     - 475.54 kHz
+     - -0.11%
    * - ff_hot
      - 45
-     - 495.73 kHz
+     - 495.63 kHz
      - 45
-     - 494.70 kHz
-     - -0.21%
+     - 494.69 kHz
+     - -0.19%
 
 The model also runs what is too long for transistors. HD3 against amplitude at tt, at the
 searched code 34 (``make model-hd3``, model, 2026-12-25):
@@ -516,10 +516,10 @@ amplitude, as a cubic does, and stays below -44 dBc up to 1.2 Vpp.
 Over 1,000 searches at tt with the comparator's offset and the replica's residual gm error after
 the auto-zero drawn at random (``make model-draws``, seed 1, model), the code lands on 33 to 35
 and f0 spreads by 0.60% per sigma, from -2.41% to +2.74%. The two sigmas (1 mV and 0.5%) are the
-design's budgets, not figures from a run. The transistors' 12 mismatch samples spread by 0.78%
+design's budgets, not figures from a run. The transistors' 12 mismatch samples spread by 1.1%
 per sigma (CI run), since they also draw the filter's own transconductors and capacitors.
 
-The search at tt, from the transistors' run of the model bench, with the trial code and the
+The search at tt, from the transistors' run of the cal bench, with the trial code and the
 integration node's residue:
 
 .. image:: search_tt.png
@@ -534,11 +534,11 @@ Calibration logic
 rb_cal is SystemVerilog, mapped onto sg13g2_stdcell, with two kit clock gates. Its
 self-checking testbench runs it in Icarus with the model's DAC, replica and comparator as its
 analog, and passes with no failure and no unknown output after reset (CI run). Through the kit's
-stock OpenROAD flow (``make flow``, the CI run's ``flow`` bench) it places and routes in 3,647 um^2
+stock OpenROAD flow (``make flow``, the CI run's ``flow`` bench) it places and routes in 3,690 um^2
 of cell area on a die of about 141 by 141 um, with no routing, antenna, slew, capacitance or
 fanout violation. The kit's KLayout deck finds no violation on the final GDS apart from its
 density and coverage rules, which are left to chip level, where fill is added. With a 5% derate
-the worst setup slack is 3.26 ns (slow, 1.08 V, 125 C) and the worst hold slack 0.20 ns (fast, 1.32 V, -40 C).
+the worst setup slack is 3.45 ns (slow, 1.08 V, 125 C) and the worst hold slack 0.12 ns (fast, 1.32 V, -40 C).
 
 Layout
 ------
@@ -546,15 +546,15 @@ Layout
 rb_ota, the filter's transconductor, is drawn (17,882 um^2, 157.0 by 113.9 um) and passes the
 kit's DRC and LVS. Its triode pair is common centroid, and loop A's input pairs are interdigitated
 with dummies. Its extraction adds 0.7 pF to node 1 and 0.55 pF to node 2, and every figure above
-marked extracted uses it.
+marked extracted uses it, with its parallel fingers merged into one device each.
 
 .. image:: rb_ota_layout.png
 
 Limits not met
 --------------
 
-The stretch row of +-3% on the corner frequency is missed at ss_hot (+3.97%) and ff_cold
-(-4.80%), since the drawn rb_ota adds capacitance that is not cmim and tracks the cmim corners only
+The stretch row of +-3% on the corner frequency is missed at ss_hot (+3.98%) and ff_cold
+(-4.79%), since the drawn rb_ota adds capacitance that is not cmim and tracks the cmim corners only
 in part. The HD3 stretch row of -50 dBc is met. The design's own budgets that are not met are
 listed with their best figures in the README and in ``signoff/pending``: the PMOS load mismatch
 (4.4% of the signal current per sigma against 1%), vtune settling (46 to 62 ns against 25 ns),

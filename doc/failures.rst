@@ -261,3 +261,25 @@ Logic bench: a caught slip read as a crash
     then exited with an error, so sign-off found no figure and did not count the slip as caught.
     Fix: the script exits normally once it has both figures and leaves the judging to sign-off;
     ``make logic`` runs it with ``-strict``, which still fails on any failure or unknown output.
+
+Measurement tests: the closing count missed the last 27 tests
+    ``tests/run.tcl`` read its pass and fail counts after 58 of its 85 tests, so a failure in any
+    test after them showed neither in the closing line nor in the exit status. Fix: the counts are
+    read after the last test, just before the summary.
+
+rb_cal: a search ran on under ovr
+    With the balance at code 40 and ovr high from 4 to 7 us, the search kept stepping while the
+    pin code drove the DAC and latched code 58 as valid, and no further search followed. Cause:
+    ovr only selected the pin code at the output. Fix: ovr aborts a search as pd_n does, and a
+    full search starts once it falls (logic bench case "ovr at step N").
+
+DAC bench: the tuning shift doubled its run time
+    The first place for the tuning_shift row was the DAC bench, with rb_bias and a second rb_dac
+    added to its 6.4 us transient. The bench went from 56 s to 2.1 minutes a corner, and it runs
+    at five corners clean and again under its planted slip. Fix: the shift has a bench of its own
+    (rb_bias and one rb_dac for 3 us, about a second a corner).
+
+Merged extraction: signoff extract copies the configured netlist
+    With the extracted key set on rb_ota, ``signoff extract`` writes the project's own netlist in
+    place of Magic's, so the merged netlist could not be made from it. Fix: the Makefile extracts
+    from a copy of ``signoff/rb_ota.toml`` without the key.

@@ -113,7 +113,18 @@ sign-off command of this workplace (`signoff help`). `.ci/run` checks that each 
 | `make job` | the whole IP at tt from a fresh clone: builds the logic netlist, the rb_ota layout and its extraction, then runs the search with the corner frequency at the reached code and the enable bench side by side, printing a line as each phase starts and ends, and last `code`, `f0_khz`, `f0_err_pct` and `t_settle_us` |
 | `bash .ci/run` | installs what is missing, builds everything, runs the measurement tests, the logic bench, the layout rule check, `signoff run signoff/rb_ota.toml` and `signoff run signoff/biquad.toml` whole, prints `signoff/pending` (the same as `make check`), and last its wall time and CPU minutes |
 
-JOB_RUN
+`make job` in a fresh clone with an empty HOME, on 8 cores, took 252 s (8.1 CPU minutes, the two
+benches running side by side) and ended with the same figures as the CI run of this release:
+
+```
+code = 34
+f0_khz = 501.225
+f0_err_pct = 0.24504
+t_settle_us = 10.9934
+```
+
+It prints a line when each build step, the search, the AC and the enable bench start and end,
+and a line a minute while the two whole-circuit transients run. Its runs stay in `build/job`.
 
 ## Ports
 
@@ -128,7 +139,7 @@ JOB_RUN
 | rst_n | in | 1.2 V | clears the retained code and its valid flag |
 | en | in | 1.2 V | low is power-down; a rising en searches unless a valid code is retained |
 | recal | in | 1.2 V | a rising edge, or a high level at the first clock edge after en, requests one search; it must be high there after a temperature change, since a retained code is valid only at the temperature where it was set |
-| ovr, code_in[5:0] | in | 1.2 V | pin code, applied in place of the search |
+| ovr, code_in[5:0] | in | 1.2 V | pin code, applied in place of the search; ovr aborts a running search, and a full search follows once it falls |
 | code[5:0], ready | out | 1.2 V | code in use, and high once it has latched |
 
 ## Calibration
@@ -237,19 +248,19 @@ reached code, `cal` runs the model's search and filter and prints `model_f0_diff
 model's calibrated f0 over the transistors'. Every figure that the model prints starts with
 `model_`. The bench `model_blocks` runs the block runs alone, for the model's sweeps.
 
-From the CI run of this landing (extracted rb_ota, every other block its schematic). The model
-lands on the transistors' code at every corner, and the filter part of the model is within 0.21%
+From the CI run of this release (extracted rb_ota, every other block its schematic). The model
+lands on the transistors' code at every corner, and the filter part of the model is within 0.19%
 of the transistors' AC run:
 
 | corner | code, transistors | f0 (kHz), transistors | code, model | f0 (kHz), model | f0_diff_pct | t_win (ns) | tau_gm (ns) | gm_ratio | replica fit (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 34 | 501.18 | 34 | 500.65 | -0.10 | 502.3 | 12.9 | 0.990 | 0.04 |
-| ss_cold | 19 | 511.48 | 19 | 510.84 | -0.13 | 503.4 | 11.7 | 0.999 | 0.04 |
-| ss_hot | 57 | 519.85 | 57 | 519.35 | -0.10 | 490.6 | 10.8 | 0.992 | 0.04 |
-| ff_cold | 5 | 476.01 | 5 | 475.55 | -0.10 | 512.4 | 15.0 | 0.988 | 0.02 |
-| ff_hot | 45 | 495.73 | 45 | 494.70 | -0.21 | 494.6 | 14.1 | 0.997 | 0.03 |
+| tt | 34 | 501.23 | 34 | 500.63 | -0.12 | 502.3 | 12.9 | 0.990 | 0.04 |
+| ss_cold | 19 | 511.49 | 19 | 510.80 | -0.14 | 503.4 | 11.7 | 0.999 | 0.04 |
+| ss_hot | 57 | 519.92 | 57 | 519.31 | -0.12 | 490.6 | 10.8 | 0.992 | 0.04 |
+| ff_cold | 5 | 476.04 | 5 | 475.54 | -0.11 | 512.4 | 15.0 | 0.988 | 0.02 |
+| ff_hot | 45 | 495.63 | 45 | 494.69 | -0.19 | 494.6 | 14.1 | 0.997 | 0.03 |
 
-The model's block runs add about two and a half minutes to `cal` at tt. One planted slip,
+The model's block runs add about two minutes to `cal` at tt (130 s in the CI run). One planted slip,
 `tests/faults/idac_unit_on_ref_rail.patch`, draws the source of one idac unit on the top of the
 reference string. That unit conducts only while the tuning is on, so vtune at any code is 16 to
 18% lower while filtering than during the search. It is aimed at the short tuning bench, whose
@@ -362,7 +373,10 @@ a search.
 ## Runs outside CI
 
 Each of these was run once on 2026-12-25 on the schematic netlists, before rb_ota was drawn,
-unless it says otherwise.
+unless it says otherwise. None was run again in this release. The runs with the extracted rb_ota
+used Magic's netlist, before the merged extraction, which moves f0 by at most 0.014% at the same
+code, and the benches as they were then: the search and AC of today's `search` bench ran under the
+name `cal`, and the rejection under the name `job`.
 
 `make search-agree` runs the tt search with rb_cal in d_cosim and as transistor cells. Both land
 on code 34 and give 501.17 kHz (Q 0.712); the strobe comes 8.7 and 9.0 ns after the
@@ -409,9 +423,10 @@ each 1% of duty moves it by about 2.6%. The clock's duty must therefore stay wit
 keep the whole ±6% line with mismatch, as the plan's budget says.
 
 `make sweep-load` runs the self-calibrated rejection at tt with 0.9 and 1.1 pF per side: 22.76 and
-23.14 dB (limit 20 dB; 23.5 dB at 1 pF in the CI run), at code 34 in both.
+23.14 dB (limit 20 dB; 22.95 dB at 1 pF in the CI run of this release), at code 34 in both.
 
-`make crossings` runs each block's shortest bench (cal, dac, reg, cmfb, cmlatch) at the corner
+`make crossings` runs each block's shortest bench (search, dac, tuning, reg, cmfb, cmlatch; the
+tuning bench is new in this release and was not in the run below) at the corner
 crossings of `signoff/crossings.toml`, once on 2026-12-25 with the extracted rb_ota: ss at -40 C
 with vddc 1.08 V and vdda 3.6 V, ff at 85 C with vdda 3.0 V, and tt transistors with rppd and
 cap_cmim each at their two corners. Every block works and every row the benches feed holds there:
@@ -449,8 +464,10 @@ error drawn at the design's budgets (1 mV and 0.5% sigma, seed 1): codes 33 to 3
 ## Documents
 
 `doc/datasheet.rst` is the datasheet, with its plots in `doc/`. `doc/plots.py` drew the committed
-ones from the model bench's transistor runs at the five corners in the CI run (their `response.txt`
-and `search_trace.txt`) and from the CSVs of `make model-hd3` and `make model-temp`; `make plots`
-remakes them from runs of its own. `doc/design_review.rst` holds the review of the plan and how each fault is covered, and
+ones from the transistor runs of the last release's CI run at the five corners (the `response.txt`
+and `search_trace.txt` of its model bench, whose search and AC the cal bench now runs, on Magic's
+netlist of rb_ota, within 0.014% of this release's f0) and from the CSVs of `make model-hd3` and
+`make model-temp`. `make plots` remakes them from `cal` runs of its own. `doc/design_review.rst`
+holds the review of the plan and how each fault is covered, and
 `doc/failures.rst` the design failures met so far with their causes and fixes. The plots need
 Python 3 with matplotlib, which `make plots` uses and CI does not.
