@@ -404,7 +404,8 @@ open until it lands.
      - a new user's first run fails
      - ``make job`` builds the logic netlist, the layout and its extraction, and prints a line as
        each phase starts and ends, with elapsed seconds, then the four figures.
-     - ``make job`` in a fresh clone with an empty HOME (README).
+     - ``make job`` in a fresh clone with an empty HOME: 252 s on 8 cores, code 34, 501.225 kHz,
+       +0.245% and 10.99 us, the figures of the CI run (README).
 
 Review of the third plan
 ------------------------
@@ -451,5 +452,5 @@ in this release.
      - One search per corner (``cal``) feeds every calibrated figure, the mismatch samples run
        the lighter ``search``, every planted fault aims at a short bench, idle simulated time is
        cut, and rb_ota is simulated from its merged extraction.
-     - The whole CI's CPU minutes, measured by GNU time in ``.ci/run`` and recorded in the
-       README.
+     - The whole CI's CPU minutes, measured by GNU time in ``.ci/run``: 171.5 CPU minutes and
+       26.0 minutes on 8 cores in the CI run of this release (README).

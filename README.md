@@ -308,7 +308,7 @@ process of the run as GNU time reports it in `.ci/run`'s last line. `signoff run
 took 1,312 s and its three planted faults 139 s. The whole-circuit runs are most of it: 12 mismatch
 searches, five `cal` runs, and enable, wake and startup at five corners each. It ended SIGNOFF PASS
 for the biquad, since every row is met and the rows of `signoff/pending` are the project's own,
-and SIGNOFF PASS for rb_ota. The last release's CI run took 70.1 minutes and about 366 CPU minutes,
+and SIGNOFF PASS for rb_ota. The last release's CI run took 70.1 minutes and about 6.1 CPU hours,
 since separate hd3, job, noise and model benches each ran their own search at every corner, the
 model's planted fault reran that search again, and rb_ota was simulated finger by finger. On a
 machine with 2 cores this run would take about 90 minutes (an estimate from its CPU minutes), inside CI's 120.
