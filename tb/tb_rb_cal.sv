@@ -462,14 +462,9 @@ module tb_rb_cal;
     cycles(2);
     check_search(1'b0, start_at, "search once override is released", 2);
 
-    // ovr raised during a search aborts it
-    // ovr rises 300 ns after edge stop - 1 of a search at balance 40 (step stop, so every step from
-    // the first edge to the last decision) and holds for four edges, or for one, which releases
-    // the trial code before the last strobe of the aborted search. The search stops at edge
-    // stop, as if pd_n had cleared it: cal_on low, the trial code back at 32, valid low and the
-    // retained code untouched, so no searched code is marked valid or ready. The pin code alone
-    // is applied, and ready marks it three edges later as in a wake without a valid code. Once
-    // ovr falls, code 32 is applied at once and a full search follows at the next edge.
+    // ovr raised at every step of a search
+    // Held for one edge, ovr falls before the aborted search's last strobe would have come. Under
+    // ovr, ready marks the pin code three edges later, as in a wake without a valid code.
     for (int run = 0; run < 20; run++) begin
       int         stop;
       int         hold;
