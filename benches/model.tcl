@@ -31,6 +31,8 @@ proc blocks::replica_points {dir codes taps table} {
         set params [dict merge $params [code_bits $letter $code]]
     }
     set replica [deck $dir model_rep $params]
+    ngspice::require $replica rep_open_ns
+    set ::blocks::t_open [expr {1e-9*[dict get $replica rep_open_ns]}]
     set points {}
     foreach code $codes k {2 3 4 5} {
         ngspice::require $replica rep_residue_${k}_mv
@@ -91,6 +93,7 @@ proc blocks::characterise {dir} {
     set replica_fit [fit::replica $points [dict get $dac dv_ref] [dict get $node csc]]
     dict set result c_int [dict get $replica_fit c_int]
     dict set result t_win [dict get $replica_fit t_win]
+    dict set result t_open $::blocks::t_open
     dict set result replica_fit_mv [dict get $replica_fit worst_mv]
     dict set result ota_hd3_dbc [dict get $hd3 ota_hd3_dbc]
     set inplace [fit::inplace [dict get $node node_y21_re] [dict get $node node_y21_im] \
@@ -141,7 +144,8 @@ proc blocks::write_params {path parameters} {
     foreach name {c1e c2e g1_other g2 gm_ratio tau_gm a3 csc dv_ref c_int} {
         puts $fd "$name [dict get $parameters $name]"
     }
-    puts $fd "t_edge [expr {$duty/$f_clk - [dict get $parameters t_win]}]"
+    puts $fd "t_open [dict get $parameters t_open]"
+    puts $fd "t_win [dict get $parameters t_win]"
     puts $fd "cmp_offset 0"
     puts $fd "rep_error 0"
     # spreads for the mismatch draws only, the budgets of the comparator and of loop A

@@ -273,7 +273,8 @@ module rb_filter_model #(
 
 endmodule
 
-// replica OTA, C_sc and the integration node over the high phase of clk
+// replica OTA and the integration node over a window of t_win, opened t_open after each rising
+// edge of clk by the timer, whatever the clock's duty
 module rb_replica_model #(
   parameter int MaxRows = 32
 ) (
@@ -287,7 +288,9 @@ module rb_replica_model #(
   input  real  csc,
   input  real  dv_ref,
   input  real  c_int,
-  input  real  t_edge,
+  input  real  t_open,
+  input  real  t_win,
+  output logic window = 1'b0,
   output real  residue
 );
 
@@ -306,29 +309,26 @@ module rb_replica_model #(
     .gm(gm), .go()
   );
 
-  // vtune averaged over the high phase
-  // A vtune step at an edge of clk adds nothing to the area, whichever block runs first, so
-  // the window takes the new value from a rising edge and the old one up to a falling edge.
+  // vtune averaged over the window
   always @(posedge clk) begin
+    #(t_open / Nanosecond);
     window_start = $realtime;
     last_change = window_start;
     last_vtune = vtune;
     area = 0.0;
+    window = 1'b1;
+    #(t_win / Nanosecond);
+    area += last_vtune * ($realtime - last_change);
+    vtune_window = area / ($realtime - window_start);
+    t_window = t_win;
+    window = 1'b0;
   end
 
   always @(vtune) begin
-    if (clk === 1'b1 && window_start >= 0.0) begin
+    if (window === 1'b1) begin
       area += last_vtune * ($realtime - last_change);
       last_change = $realtime;
       last_vtune = vtune;
-    end
-  end
-
-  always @(negedge clk) begin
-    if (window_start >= 0.0) begin
-      area += last_vtune * ($realtime - last_change);
-      vtune_window = area / ($realtime - window_start);
-      t_window = ($realtime - window_start) * Nanosecond - t_edge;
     end
   end
 
@@ -336,19 +336,20 @@ module rb_replica_model #(
 
 endmodule
 
-// rb_cmp: decision 2 ns after the falling edge, strobe at 30 ns, cleared at the rising edge
+// rb_cmp: decision 2 ns after the window closes, strobe at 30 ns, cleared at the rising edge
 module rb_cmp_model #(
   parameter real ResolveNs = 2.0,
   parameter real StrobeNs = 30.0
 ) (
   input  logic clk,
+  input  logic window,
   input  real  residue,
   input  real  offset,
   output logic cmp = 1'b0,
   output logic strobe = 1'b0
 );
 
-  always @(negedge clk) begin
+  always @(negedge window) begin
     #(ResolveNs) cmp = residue < offset;
     #(StrobeNs - ResolveNs) strobe = 1'b1;
   end
@@ -388,7 +389,8 @@ module rb_biquad_model #(
   input  real        csc,
   input  real        dv_ref,
   input  real        c_int,
-  input  real        t_edge,
+  input  real        t_open,
+  input  real        t_win,
   input  real        cmp_offset,
   input  real        rep_error,
   input  real        tau_vtune,
@@ -401,6 +403,7 @@ module rb_biquad_model #(
 );
 
   real v1;
+  logic window;
 
   rb_dac_model dac (.code(code), .tap(tap), .tau(tau_vtune), .step_ns(StepNs), .vtune(vtune));
 
@@ -417,11 +420,11 @@ module rb_biquad_model #(
   rb_replica_model #(.MaxRows(MaxRows)) replica (
     .clk(clk_cal), .vtune(vtune), .rows(gm_rows), .row_vtune(gm_vtune), .row_gm(gm_value),
     .row_go(go_value), .rep_error(rep_error), .csc(csc), .dv_ref(dv_ref), .c_int(c_int),
-    .t_edge(t_edge), .residue(residue)
+    .t_open(t_open), .t_win(t_win), .window(window), .residue(residue)
   );
 
-  rb_cmp_model comparator (.clk(clk_cal), .residue(residue), .offset(cmp_offset), .cmp(cmp),
-                           .strobe(strobe));
+  rb_cmp_model comparator (.clk(clk_cal), .window(window), .residue(residue), .offset(cmp_offset),
+                           .cmp(cmp), .strobe(strobe));
 
   // static figures at a tap voltage, for benches
   function automatic real gm_at(input real v);

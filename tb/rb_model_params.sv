@@ -23,7 +23,8 @@ module rb_model_params #(
   real   csc;
   real   dv_ref;
   real   c_int;
-  real   t_edge;
+  real   t_open;
+  real   t_win;
   real   cmp_offset;
   real   rep_error;
   real   sigma_cmp;
@@ -31,9 +32,9 @@ module rb_model_params #(
 
   string path;
   int    line_number;
-  string keys [0:18];
-  bit    key_given [0:18];
-  real   value [0:18];
+  string keys [0:19];
+  bit    key_given [0:19];
+  real   value [0:19];
   bit    tap_given [0:63];
 
   function automatic void fail(input string message);
@@ -129,7 +130,7 @@ module rb_model_params #(
     string text;
 
     keys = '{"corner", "temp", "f_clk", "duty", "c1e", "c2e", "g1_other", "g2", "gm_ratio", "tau_gm",
-             "a3", "csc", "dv_ref", "c_int", "t_edge", "cmp_offset", "rep_error", "sigma_cmp",
+             "a3", "csc", "dv_ref", "c_int", "t_open", "t_win", "cmp_offset", "rep_error", "sigma_cmp",
              "sigma_rep"};
     path = file_path;
     line_number = 0;
@@ -164,7 +165,8 @@ module rb_model_params #(
     csc = value_of("csc");
     dv_ref = value_of("dv_ref");
     c_int = value_of("c_int");
-    t_edge = value_of("t_edge");
+    t_open = value_of("t_open");
+    t_win = value_of("t_win");
     cmp_offset = value_of("cmp_offset");
     rep_error = value_of("rep_error");
     sigma_cmp = value_of("sigma_cmp");
@@ -177,7 +179,8 @@ module rb_model_params #(
     if (gm_ratio <= 0.0) fail("gm_ratio must be positive");
     if (tau_gm < 0.0) fail("tau_gm must not be negative");
     if (sigma_cmp < 0.0 || sigma_rep < 0.0) fail("sigma_cmp and sigma_rep must not be negative");
-    if (duty / f_clk <= t_edge) fail("t_edge leaves no window");
+    if (t_open < 0.0 || t_win <= 0.0) fail("t_open must not be negative and t_win must be positive");
+    if ((t_open + t_win) * f_clk >= 1.0) fail("t_open and t_win leave no time for the decision");
   endtask
 
 endmodule

@@ -55,7 +55,7 @@ module tb_rb_model;
     .c1e(params.c1e), .c2e(params.c2e), .g1_other(params.g1_other), .g2(params.g2),
     .gm_ratio(params.gm_ratio), .tau_gm(params.tau_gm), .a3(params.a3), .csc(params.csc),
     .dv_ref(params.dv_ref), .c_int(params.c_int),
-    .t_edge(params.t_edge), .cmp_offset(cmp_offset), .rep_error(rep_error),
+    .t_open(params.t_open), .t_win(params.t_win), .cmp_offset(cmp_offset), .rep_error(rep_error),
     .tau_vtune(tau_vtune),
     .vtune(vtune), .gm(gm), .go(go), .residue(residue)
   );

@@ -54,7 +54,7 @@ proc gm_at {params v} {
 # highest code whose residue is below the comparator offset
 proc balance_code {params} {
     dict with params {
-        set t_window [expr {$duty / $f_clk - $t_edge}]
+        set t_window $t_win
         set highest 0
         for {set code 0} {$code < 64} {incr code} {
             set gm [gm_at $params [dict get $params tap$code]]
@@ -239,6 +239,24 @@ test residue-sign {more csc or comparator offset steps the code up, more replica
     set replica [dict get [run_model [variant replica_high {{set rep_error 0.05}}]] model_code]
     list [expr {$csc > $base + 2}] [expr {$offset > $base}] [expr {$replica < $base - 1}]
 } -result {1 1 1}
+
+test duty-free {the search at 40% and 60% clock duty lands on the 50% code} -body {
+    set base [dict get [run_model $typical] model_code]
+    set low [dict get [run_model [variant duty_low {{set duty 0.4}}]] model_code]
+    set high [dict get [run_model [variant duty_high {{set duty 0.6}}]] model_code]
+    list [expr {$low == $base}] [expr {$high == $base}]
+} -result {1 1}
+
+test window-length {a window 5% longer steps the code down, one 5% shorter steps it up} -body {
+    set base [dict get [run_model $typical] model_code]
+    set long [dict get [run_model [variant window_long {{set t_win 5.145e-07}}]] model_code]
+    set short [dict get [run_model [variant window_short {{set t_win 4.655e-07}}]] model_code]
+    list [expr {$long < $base}] [expr {$short > $base}]
+} -result {1 1}
+
+test params-window-range {a window that leaves no time for the decision fails} -body {
+    catch {run_model [variant window_late {{set t_open 5.2e-07}}]}
+} -result 1
 
 test vtune-lag {a 60 ns vtune lag leaves the typical code} -body {
     expr {[dict get [run_model $typical +tau_vtune=60e-9] model_code] == [dict get [run_model $typical] model_code]}

@@ -488,24 +488,29 @@ test noise-raw {an ascii raw file reads back, and one cut short fails} -setup {
         [catch {noise_groups::read_raw [noise_raw_case build/tests/noise_short.raw 5]} message] $message
 } -result {{frequency {1.000000000000000e+03 1.000000000000000e+04} onoise_spectrum {2.0e-12 2.0e-12} onoise_rsp {2.0e-12 2.0e-12}} 1 {build/tests/noise_short.raw holds 6 words for 2 points of 3 vectors}}
 
-# decisions of a search: residues, strobe margin and delay, node common mode
-test decisions-known {residue at each falling edge, shortest margin, longest delay, cm range} -body {
+# decisions of a search: residues at W, window, node movement, precharge, references, strobe
+test decisions-known {each figure at its known value, the worst not in the first decision} -body {
     set figures [case decisions_known]
     set residues {}
     for {set k 1} {$k <= 8} {incr k} {
         lappend residues [expr {round([dict get $figures residue_d${k}_mv])}]
     }
-    list $residues [near [dict get $figures strobe_margin_ns] 6 0.2] \
-        [near [dict get $figures strobe_delay_ns] 52.5 0.2] \
+    list $residues [near [dict get $figures window_err_pct] 0.4 0.02] \
+        [near [dict get $figures open_ns] 151.5 0.1] [near [dict get $figures node_move_mv] -1.5 0.01] \
+        [near [dict get $figures precharge_err_mv] -0.2 0.005] \
+        [near [dict get $figures ref_dev_release_mv] -2 0.01] [near [dict get $figures ref_dev_w_mv] 1 0.01] \
+        [near [dict get $figures strobe_margin_ns] 10 0.1] [near [dict get $figures strobe_delay_ns] 41 0.1] \
         [near [dict get $figures node_cm_min_v] 1.55 0.001] [near [dict get $figures node_cm_max_v] 1.72 0.001]
-} -result {{30 -100 -40 -15 25 12 -16 8} 1 1 1 1}
+} -result {{30 -100 -40 -15 25 12 -16 8} 1 1 1 1 1 1 1 1 1 1}
 
 test decisions-order {the worst cases found in the other order} -body {
     set figures [case decisions_order]
-    list [expr {round([dict get $figures residue_d1_mv])}] [near [dict get $figures strobe_margin_ns] 6 0.2] \
-        [near [dict get $figures strobe_delay_ns] 46.5 0.2] \
+    list [near [dict get $figures window_err_pct] 0.6 0.02] [near [dict get $figures open_ns] 152.5 0.1] \
+        [near [dict get $figures node_move_mv] -1.5 0.01] [near [dict get $figures precharge_err_mv] 0.3 0.005] \
+        [near [dict get $figures ref_dev_release_mv] 1.5 0.01] [near [dict get $figures ref_dev_w_mv] -2 0.01] \
+        [near [dict get $figures strobe_margin_ns] 10 0.1] [near [dict get $figures strobe_delay_ns] 41 0.1] \
         [near [dict get $figures node_cm_min_v] 1.55 0.001] [near [dict get $figures node_cm_max_v] 1.72 0.001]
-} -result {8 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test decisions-early-strobe {a strobe before its resolution fails} -body {
     case decisions_early
@@ -514,6 +519,18 @@ test decisions-early-strobe {a strobe before its resolution fails} -body {
 test decisions-missing {a decision that never resolves fails} -body {
     case decisions_missing
 } -returnCodes error -match glob -result {*dc_tres*out of interval*}
+
+test decisions-no-window {a window that never opens fails} -body {
+    case decisions_nowindow
+} -returnCodes error -match glob -result {*dc_topen*out of interval*}
+
+test decisions-no-change {a search in which cmp never changes fails} -body {
+    case decisions_nochange
+} -returnCodes error -match glob -result {*cmp never changed*}
+
+test decisions-no-release {a window with no precharge release before it fails} -body {
+    case decisions_norelease
+} -returnCodes error -match glob -result {*dc_trel*out of interval*}
 
 # largest deviation from the final value, for vcm during the search
 test deviation-known {largest deviation inside the window, above or below} -body {

@@ -1,32 +1,43 @@
 a decision that never resolves
+vwin1 w1 0 pulse(0 3.3 3650n 1n 1n 499n 1u)
+vwin2 win w1 pwl(0 0 6149n 0 6150n -3.3 6152n -3.3 6153n 0 8149n 0 8150n 3.3 8152n 3.3 8153n 0
++ 10648n 0 10649n -3.3 10651n -3.3 10652n 0)
 * decision 8 never resolves
-vdoneb doneb 0 pwl(0n 3.3 4015n 3.3 4016n 0 4300n 0 4301n 3.3 5015n 3.3 5016n 0 5300n 0 
-+ 5301n 3.3 6015n 3.3 6016n 0 6300n 0 6301n 3.3 7015n 3.3 7016n 0 7300n 0 7301n 3.3 8015n 3.3 
-+ 8016n 0 8300n 0 8301n 3.3 9015n 3.3 9016n 0 9300n 0 9301n 3.3 10015n 3.3 10016n 0 10300n 0 
-+ 10301n 3.3)
-vstrobe strobe 0 pwl(0n 0 4025n 0 4026n 1.2 4400n 1.2 4401n 0 5025n 0 5026n 1.2 5400n 1.2 
-+ 5401n 0 6025n 0 6026n 1.2 6400n 1.2 6401n 0 7025n 0 7026n 1.2 7400n 1.2 7401n 0 8025n 0 
-+ 8026n 1.2 8400n 1.2 8401n 0 9025n 0 9026n 1.2 9400n 1.2 9401n 0 10025n 0 10026n 1.2 
-+ 10400n 1.2 10401n 0 11020n 0 11021n 1.2 11400n 1.2 11401n 0)
-vres res 0 pwl(0n 0 3700n 0 3750n 0.03 4250n 0.03 4300n 0 4700n 0 4750n -0.1 5250n -0.1 5300n 0 
-+ 5700n 0 5750n -0.04 6250n -0.04 6300n 0 6700n 0 6750n -0.015 7250n -0.015 7300n 0 7700n 0 
-+ 7750n 0.025 8250n 0.025 8300n 0 8700n 0 8750n 0.012 9250n 0.012 9300n 0 9700n 0 9750n -0.016 
-+ 10250n -0.016 10300n 0 10700n 0 10750n 0.008 11250n 0.008 11300n 0)
-vcm cm 0 pwl(0n 1.65 3900n 1.65 3950n 1.65 4050n 1.65 4100n 1.65 4900n 1.65 4950n 1.65 
-+ 5050n 1.65 5100n 1.65 5900n 1.65 5950n 1.65 6050n 1.65 6100n 1.65 6900n 1.65 6950n 1.65 
-+ 7050n 1.65 7100n 1.65 7900n 1.65 7950n 1.65 8050n 1.65 8100n 1.65 8900n 1.65 8950n 1.65 
-+ 9050n 1.65 9100n 1.65 9900n 1.65 9950n 1.65 10050n 1.65 10100n 1.65 10900n 1.65 10950n 1.65 
-+ 11050n 1.65 11100n 1.65)
+vdoneb doneb 0 pwl(0 3.3 4170n 3.3 4171n 0 4400n 0 4401n 3.3 5170n 3.3 5171n 0 5400n 0 5401n 3.3 6170n 3.3
++ 6171n 0 6400n 0 6401n 3.3 7170n 3.3 7171n 0 7400n 0 7401n 3.3 8170n 3.3 8171n 0 8400n 0 8401n 3.3
++ 9170n 3.3 9171n 0 9400n 0 9401n 3.3 10170n 3.3 10171n 0 10400n 0 10401n 3.3)
+vstrobe strobe 0 pulse(0 1.2 4190n 1n 1n 209n 1u)
+vcmp cmp 0 pwl(0 0 4175n 0 4176n 1.2 5175n 1.2 5176n 0 7175n 0 7176n 1.2 9175n 1.2 9176n 0
++ 10180n 0 10181n 1.2)
+vaz az 0 pulse(0 3.3 3200n 1n 1n 301n 1u)
+vres res 0 pwl(0 0 3600n 0 3700n 0.030 4400n 0.030 4450n 0 4600n 0 4700n -0.100 5400n -0.100
++ 5450n 0 5600n 0 5700n -0.040 6400n -0.040 6450n 0 6600n 0 6700n -0.015 7160n -0.015
++ 7162n -0.0142 7400n -0.0142 7450n 0 7600n 0 7700n 0.025 8400n 0.025 8450n 0 8600n 0
++ 8700n 0.012 9160n 0.012 9162n 0.0105 9400n 0.0105 9450n 0 9600n 0 9700n -0.016 10400n -0.016
++ 10450n 0 10600n 0 10700n 0.008 11400n 0.008 11450n 0)
+verrp errp 0 pwl(0 0.05m 8480n 0.05m 8490n 0.12m 8520n 0.12m 8530n 0.05m)
+verrn errn 0 pwl(0 -0.08m 4480n -0.08m 4490n -0.2m 4520n -0.2m 4530n -0.08m)
+vdref dref 0 pwl(0 0.3 5140n 0.3 5145n 0.2995 5160n 0.2995 5165n 0.3 6480n 0.3 6490n 0.298
++ 6520n 0.298 6530n 0.3 10140n 0.3 10145n 0.301 10160n 0.301 10165n 0.3)
+vcm cm 0 pwl(0 1.65 6130n 1.65 6140n 1.55 6170n 1.55 6180n 1.65 8130n 1.65 8140n 1.72
++ 8170n 1.72 8180n 1.65)
 .control
-tran 1n 12u 0 1n
+tran 0.5n 11.6u 0 0.5n
+let win = v(win)
 let res = v(res)
 let cm = v(cm)
 let doneb = v(doneb)
+let cmp = v(cmp)
 let strobe = v(strobe)
-let dc_first = 4u
+let az = v(az)
+let errp = v(errp)
+let errn = v(errn)
+let dref = v(dref)
+let dc_first = 3.5u
 let dc_period = 1u
 let dc_half_a = 1.65
 let dc_half_c = 0.6
+let dc_dref = 0.3
 source benches/meas/decisions.ngs
 .endc
 .end
