@@ -98,7 +98,7 @@ clean:
 # it fails by itself on any run that printed no figures
 IBIAS_STEPS := 9,10,11
 CLOCK_STEPS := 0.98,1.02
-DUTY_STEPS := 0.48,0.52
+DUTY_STEPS := 0.4,0.45,0.5,0.55,0.6
 
 .PHONY: sweep-ibias sweep-clock sweep-duty sweep-load
 sweep-ibias: netlist $(OTA_NETLIST)
@@ -113,8 +113,14 @@ sweep-clock: netlist $(OTA_NETLIST)
 
 sweep-duty: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) search balance --corner tt --samples 0 --at duty=$(DUTY_STEPS) \
-		-j 3 --out build/sweep_duty || echo "signoff sim exited with $$?"
-	tclsh benches/sweep.tcl build/sweep_duty tt duty $(DUTY_STEPS)
+		-j 5 --out build/sweep_duty || echo "signoff sim exited with $$?"
+	tclsh benches/sweep.tcl build/sweep_duty tt duty $(DUTY_STEPS) 0.5
+
+# the tt search with the timer's clock about 5 ns late against rb_cal's, beside the 50% search
+.PHONY: skew
+skew: netlist $(OTA_NETLIST)
+	signoff sim $(CONFIG) search skew --corner tt --samples 0 -j 2 --out build/skew
+	cat build/skew/spec/search/tt/command.log build/skew/spec/skew/tt/command.log
 
 # the self-calibrated rejection at tt with 0.9 and 1.1 pF per side
 sweep-load: netlist $(OTA_NETLIST)

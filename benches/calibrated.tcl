@@ -11,21 +11,80 @@ proc code_params {code} {
     return $params
 }
 
+# swap one include line of a composed deck
+proc replace_include {deck old new} {
+    set fd [open $deck]
+    set text [read $fd]
+    close $fd
+    set line ".include $old\n"
+    if {[string first $line $text] < 0} {
+        error "$deck does not include $old"
+    }
+    set fd [open $deck w]
+    puts -nonewline $fd [string map [list $line ".include $new\n"] $text]
+    close $fd
+}
+
+# copies of the bench's top and of rb_top in the run folder, with the gated clock from rb_cal to
+# the analog core through an rppd and cmim delay of about 5 ns at the level shifter's threshold
+proc skewed_top {dir} {
+    set fd [open spice/rb_top.spice]
+    set text [read $fd]
+    close $fd
+    set core "+ cmp strobe vdda vddc vss rb_core\n"
+    if {[string first " pd_n cal_on clk_cal\n$core" $text] < 0} {
+        error "spice/rb_top.spice: the core's instance has changed"
+    }
+    set text [string map [list " pd_n cal_on clk_cal\n$core" " pd_n cal_on clk_late\n$core"] $text]
+    set delay "xskew_r clk_cal clk_late vss rppd w=0.5u l=36u b=0\nxskew_c clk_late vss cap_cmim w=16u l=16u\n"
+    set text [string map [list ".ends rb_top" "${delay}.ends rb_top"] $text]
+    set fd [open [file join $dir rb_top_skew.spice] w]
+    puts -nonewline $fd $text
+    close $fd
+
+    set fd [open benches/top.spice]
+    set text [read $fd]
+    close $fd
+    set fd [open [file join $dir top_skew.spice] w]
+    puts -nonewline $fd [string map [list ".include spice/rb_top.spice\n" ".include [file join $dir rb_top_skew.spice]\n"] $text]
+    close $fd
+}
+
+# the delay of the late clock at the level shifter's threshold, from the third rising edge on
+proc add_skew_measure {deck} {
+    set fd [open $deck]
+    set text [read $fd]
+    close $fd
+    foreach anchor {"set xtrtol=7\n" ".endc\n"} {
+        if {[string first $anchor $text] < 0} {
+            error "$deck has no line [string trim $anchor]"
+        }
+    }
+    set save "set xtrtol=7\nsave v(xdut.clk_cal) v(xdut.clk_late)\n"
+    set measure [join {
+        "let skew_from = 0.5u + 2.5*clk_period"
+        "meas tran skew_early when v(xdut.clk_cal)=vhalf rise=1 from=$&skew_from"
+        "meas tran skew_late when v(xdut.clk_late)=vhalf rise=1 from=$&skew_from"
+        "let skew_ns = (skew_late - skew_early)*1e9"
+        "echo \"fig skew_ns = $&skew_ns\""
+        ".endc\n"} \n]
+    set text [string map [list "set xtrtol=7\n" $save ".endc\n" $measure] $text]
+    set fd [open $deck w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
 # the search runs rb_cal in Icarus through d_cosim; the view "cells" runs its kit cells as
-# transistors instead, to show that both reach the same code
+# transistors instead, to show that both reach the same code, and the view "skew" delays the
+# timer's clock against rb_cal's
 proc search {dir {view cosim}} {
     set deck [ngspice::compose $dir search benches/search.sp {}]
     if {$view eq "cells"} {
-        set fd [open $deck]
-        set text [read $fd]
-        close $fd
-        set cosim ".include benches/cosim/rb_cal.spice\n"
-        if {[string first $cosim $text] < 0} {
-            error "the search deck does not include the d_cosim view of rb_cal"
-        }
-        set fd [open $deck w]
-        puts -nonewline $fd [string map [list $cosim ".include build/synth/rb_cal.spice\n"] $text]
-        close $fd
+        replace_include $deck benches/cosim/rb_cal.spice build/synth/rb_cal.spice
+    } elseif {$view eq "skew"} {
+        skewed_top $dir
+        replace_include $deck benches/top.spice [file join $dir top_skew.spice]
+        add_skew_measure $deck
     }
     lassign [ngspice::run_ladder $dir $deck] attempt figures
     ngspice::require $figures {code ready}
@@ -93,7 +152,8 @@ namespace eval calibrated {
         twotone {gain_low_db gain_high_db reject_db}
         noise {out_uvrms}
     }
-    variable search_figures {t_ready_us strobe_margin_ns strobe_delay_ns node_cm_min_v node_cm_max_v}
+    variable search_figures {t_ready_us window_err_pct open_ns node_move_mv precharge_err_mv
+        ref_dev_release_mv ref_dev_w_mv strobe_margin_ns strobe_delay_ns node_cm_min_v node_cm_max_v}
 }
 
 proc calibrated::print {figures names {prefix ""}} {
@@ -123,16 +183,18 @@ proc calibrated::model {dir code f0} {
 }
 
 # cal: one search, then every figure that needs its code; search: the search and the corner
-# frequency alone, for the mismatch samples; cal_cells: the same with rb_cal as transistor cells
+# frequency alone, for the mismatch samples; cal_cells: the same with rb_cal as transistor cells;
+# skew: the same with the timer's clock late
 proc calibrated::main {bench} {
     variable wanted
     variable search_figures
-    if {$bench ni {cal search cal_cells}} {
+    set views {cal cosim search cosim cal_cells cells skew skew}
+    if {![dict exists $views $bench]} {
         error "unknown bench $bench"
     }
     set dir $::env(SIGNOFF_DIR)
     ngspice::spiceinit $dir
-    set found [search $dir [expr {$bench eq "cal_cells" ? "cells" : "cosim"}]]
+    set found [search $dir [dict get $views $bench]]
     set code [expr {int([dict get $found code])}]
     puts "code = $code"
     puts "search_attempt = [dict get $found search_attempt]"
@@ -145,15 +207,18 @@ proc calibrated::main {bench} {
         puts "draw_difference_mv = [drain_difference $found $response]"
     }
     print $response [dict get $wanted ac]
-    if {$bench ne "cal"} {
-        return
-    }
-
     set names $search_figures
     for {set decision 1} {$decision <= 8} {incr decision} {
         lappend names residue_d${decision}_mv
     }
     print $found $names search_
+    if {$bench eq "skew"} {
+        print $found skew_ns
+    }
+    if {$bench ne "cal"} {
+        return
+    }
+
     foreach deck {tone twotone noise} {
         print [measure $dir $deck $code] [dict get $wanted $deck]
     }

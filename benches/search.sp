@@ -22,6 +22,7 @@ vsn sn 0 1.65
 set xtrtol=7
 save v(ready) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 save v(xdut.xcore.intp) v(xdut.xcore.intn) v(xdut.xcore.xcmp.doneb) v(xdut.strobe) v(xdut.xcore.vtune)
+save v(xdut.cmp) v(xdut.xcore.win) v(xdut.xcore.az) v(xdut.xcore.vrefp) v(xdut.xcore.vrefn)
 save v(xdut.xcore.xfilt.xgm1.xgm.drainp) v(xdut.xcore.xfilt.xgm1.xgm.drainn) v(xdut.xcore.xfilt.xgm2.xgm.drainp)
 save v(xdut.xcore.xfilt.xgm2.xgm.drainn) v(xdut.xcore.xfilt.xgm3.xgm.drainp) v(xdut.xcore.xfilt.xgm3.xgm.drainn)
 save v(xdut.xcore.xfilt.xgm4.xgm.drainp) v(xdut.xcore.xfilt.xgm4.xgm.drainn)
@@ -67,16 +68,24 @@ foreach gm 1 2 3 4
   echo "fig drain_error_{$gm}n_mv = $&derr_n_mv"
 end
 
-* decisions at the falling edges of windows R2 to R9 after the start edge R0, one period after
-* the first rising edge at 0.5 us
+* the eight decisions in the periods from R2, the third rising edge after the start edge R0 and
+* one period after the timer's measurement; the references settled just before R1
+let win = v(xdut.xcore.win)
 let res = v(xdut.xcore.intp) - v(xdut.xcore.intn)
 let cm = (v(xdut.xcore.intp) + v(xdut.xcore.intn))/2
 let doneb = v(xdut.xcore.xcmp.doneb)
+let cmp = v(xdut.cmp)
 let strobe = v(xdut.strobe)
-let dc_first = 0.5u + (3 + clk_duty)*clk_period
+let az = v(xdut.xcore.az)
+let errp = v(xdut.xcore.intp) - v(xdut.xcore.vrefp)
+let errn = v(xdut.xcore.intn) - v(xdut.xcore.vrefn)
+let dref = v(xdut.xcore.vrefp) - v(xdut.xcore.vrefn)
+let dc_first = 0.5u + 3*clk_period
 let dc_period = clk_period
 let dc_half_a = vahalf
 let dc_half_c = vhalf
+let t_settled = 0.5u + 2*clk_period - 10n
+meas tran dc_dref find dref at=$&t_settled
 source benches/meas/decisions.ngs
 .endc
 .end

@@ -75,10 +75,20 @@ proc sweep::row {run corner param step} {
     return [list $step $code $error_pct $balance_code [expr {$code - $balance_code}] $steady]
 }
 
-# prints the table and returns the number of steps that failed; a failed step prints its reason
-proc sweep::table {run corner param steps} {
+# prints the table and returns the number of steps that failed; a failed step prints its reason.
+# With a reference step, each row also gives f0's shift from the reference's f0 in percent.
+proc sweep::table {run corner param steps {reference ""}} {
     set failed 0
-    puts [format "%8s %9s %11s %8s %11s %7s" $param searched f0_err_pct balance difference steady]
+    set base ""
+    if {$reference ne ""} {
+        if {[catch {row $run $corner $param $reference} row]} {
+            puts "reference $param = $reference failed: $row"
+            return [llength $steps]
+        }
+        set base [lindex $row 2]
+    }
+    puts [format "%8s %9s %11s %8s %11s %7s%s" $param searched f0_err_pct balance difference steady \
+        [expr {$base eq "" ? "" : "  shift_pct"}]]
     foreach step $steps {
         if {[catch {row $run $corner $param $step} row]} {
             puts [format "%8.2f  failed: %s" $step $row]
@@ -86,20 +96,24 @@ proc sweep::table {run corner param steps} {
             continue
         }
         lassign $row step code error_pct balance_code difference steady
-        puts [format "%8.2f %9d %+11.3f %8d %+11d %7s" $step $code $error_pct $balance_code \
-            $difference [lindex {no yes} $steady]]
+        set shift ""
+        if {$base ne ""} {
+            set shift [format " %+10.3f" [expr {100*((1 + $error_pct/100.0)/(1 + $base/100.0) - 1)}]]
+        }
+        puts [format "%8.2f %9d %+11.3f %8d %+11d %7s%s" $step $code $error_pct $balance_code \
+            $difference [lindex {no yes} $steady] $shift]
     }
     return $failed
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
-    lassign $argv run corner param steps
-    if {[llength $argv] != 4} {
-        puts stderr "usage: tclsh benches/sweep.tcl RUN CORNER PARAMETER STEP,STEP,..."
+    lassign $argv run corner param steps reference
+    if {[llength $argv] ni {4 5}} {
+        puts stderr "usage: tclsh benches/sweep.tcl RUN CORNER PARAMETER STEP,STEP,... \[REFERENCE\]"
         exit 2
     }
     puts "$run, $corner"
-    if {[sweep::table $run $corner $param [split $steps ,]]} {
+    if {[sweep::table $run $corner $param [split $steps ,] $reference]} {
         exit 1
     }
 }

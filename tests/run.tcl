@@ -352,6 +352,34 @@ test sweep-table {failed steps are counted and say why, the others print their r
 *10.00        30      +2.295       29          +1      no
 *10.25  failed: 0 folders of search*}
 
+test sweep-shift {the shift from a reference step, up and down, and a failed reference} -setup {
+    source benches/sweep.tcl
+} -body {
+    list [sweep::table tests/cases/sweep tt ibias_ua {9 10} 10] [sweep::table tests/cases/sweep tt ibias_ua {10 9} 9] \
+        [sweep::table tests/cases/sweep tt ibias_ua {9 10} 9.5]
+} -result {0 0 2} -match glob -output {*shift_pct
+*9.00        27      -1.500       28          -1     yes     -3.710
+*10.00        30      +2.295       29          +1      no     +0.000
+*10.00        30      +2.295       29          +1      no     +3.853
+*9.00        27      -1.500       28          -1     yes     +0.000
+reference ibias_ua = 9.5 failed: 0 folders*}
+
+# deck edits of the skewed search
+test skew-edits {an include swapped, the skew measure added, and a deck without either fails} -setup {
+    source benches/calibrated.tcl
+    file mkdir build/tests
+    spill build/tests/skew_deck.sp "title\n.include benches/top.spice\n.control\nset xtrtol=7\ntran 1n 1u\n.endc\n.end\n"
+    spill build/tests/skew_bare.sp "title\n.control\ntran 1n 1u\n.endc\n.end\n"
+} -body {
+    replace_include build/tests/skew_deck.sp benches/top.spice build/top_skew.spice
+    add_skew_measure build/tests/skew_deck.sp
+    set text [slurp build/tests/skew_deck.sp]
+    list [string match "*\n.include build/top_skew.spice\n*" $text] \
+        [string match "*set xtrtol=7\nsave v(xdut.clk_cal) v(xdut.clk_late)\n*fig skew_ns*\n.endc\n*" $text] \
+        [catch {replace_include build/tests/skew_bare.sp benches/top.spice x.spice}] \
+        [catch {add_skew_measure build/tests/skew_bare.sp}]
+} -result {1 1 1 1}
+
 # drain loop gain by a broken loop
 test loop-known {two-pole loop broken between a driver and a loaded input} -setup {
     source benches/reg.tcl
