@@ -7,7 +7,8 @@ static comparator decision at a code applied through the pin code
 .csparam vddc_level={vddc}
 .csparam clk_period={1u/fclk_mhz}
 .csparam clk_duty={duty}
-.csparam tstop={0.8u + 5.5u/fclk_mhz}
+.csparam vahalf={vdd/2}
+.csparam tstop={0.5u + 6.5u/fclk_mhz}
 
 * analog core calibrating on the bench clock
 xdut inp inn outp outn vcm ibias code0 code1 code2 code3 code4 code5 pd_n cal_on clk
@@ -21,7 +22,8 @@ vcode5 code5 0 {c5*vddc}
 vpd pd_n 0 {vddc}
 
 * cal_on rises 10 ns after the first falling clock edge. The comparator latch is held clear until
-* then, and the first window at 1.5 us follows a whole reset phase, as in the search.
+* then; the timer measures the period from 1.5 us, and the windows follow from 2.5 us, as in the
+* search.
 vcal cal_on 0 pwl(0 0 1.01u 0 1.012u {vddc})
 
 * input at rest
@@ -29,14 +31,22 @@ vsp sp 0 1.65
 vsn sn 0 1.65
 
 .control
-save v(cmp) v(xdut.intp) v(xdut.intn)
+save v(cmp) v(xdut.intp) v(xdut.intn) v(xdut.win)
 tran 5n $&tstop 0 20n
 let residue = v(xdut.intp) - v(xdut.intn)
 
-* the last three windows end at 4, 5 and 6 us on a 1 MHz clock; decisions read 250 ns after each
-let t_w3 = 0.5u + (3 + clk_duty)*clk_period
-let t_w4 = t_w3 + clk_period
-let t_w5 = t_w4 + clk_period
+* the last three windows close at W in the periods from 3.5, 4.5 and 5.5 us on a 1 MHz clock;
+* decisions read 250 ns after each
+let t_p3 = 0.5u + 3*clk_period
+let t_p4 = t_p3 + clk_period
+let t_p5 = t_p4 + clk_period
+let t_q3 = t_p3 + clk_period
+let t_q4 = t_p4 + clk_period
+let t_q5 = t_p5 + clk_period
+let half_a = vahalf
+meas tran t_w3 when v(xdut.win)=half_a fall=1 from=$&t_p3 to=$&t_q3
+meas tran t_w4 when v(xdut.win)=half_a fall=1 from=$&t_p4 to=$&t_q4
+meas tran t_w5 when v(xdut.win)=half_a fall=1 from=$&t_p5 to=$&t_q5
 let t_e3 = t_w3 - 1n
 let t_e4 = t_w4 - 1n
 let t_e5 = t_w5 - 1n

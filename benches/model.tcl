@@ -31,8 +31,8 @@ proc blocks::replica_points {dir codes taps table} {
         set params [dict merge $params [code_bits $letter $code]]
     }
     set replica [deck $dir model_rep $params]
-    ngspice::require $replica rep_open_ns
-    set ::blocks::t_open [expr {1e-9*[dict get $replica rep_open_ns]}]
+    ngspice::require $replica rep_open_2_ns
+    set ::blocks::t_open [expr {1e-9*[dict get $replica rep_open_2_ns]}]
     set points {}
     foreach code $codes k {2 3 4 5} {
         ngspice::require $replica rep_residue_${k}_mv
