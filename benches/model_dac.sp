@@ -7,15 +7,16 @@ ven en 0 {vdd}
 * calibrating, so the reference taps are on
 vcal cal 0 {vdd}
 
-xbias ibias en cal ib1 ib2 ib3 ib4 ib5 idac vcm vrefp vrefn vdda 0 rb_bias
+xbias ibias en cal ib1 ib2 ib3 ib4 ib5 ib6 idac vcm vrefp vrefn vdda 0 rb_bias
 xdac idac b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vtune en vdda 0 rb_dac
 
-* the five ota bias diodes, one unit each
+* the bias diodes, one unit each
 xmd1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=2u
 xmd2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=2u
 xmd3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=2u
 xmd4 ib4 ib4 0 0 sg13_hv_nmos w=2u l=2u
 xmd5 ib5 ib5 0 0 sg13_hv_nmos w=2u l=2u
+xmd6 ib6 ib6 0 0 sg13_hv_nmos w=2u l=2u
 
 * code 0 at the level shifters' output levels
 vb0 b0 0 0

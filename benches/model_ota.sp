@@ -13,11 +13,12 @@ vbench vbench 0 3.3
 ibias vbench ibias dc {ibias_ua*1u}
 ven en 0 {vdd}
 vcal cal 0 0
-xbias ibias en cal ib1 ib2 ib3 ib4 ib5 idac vcm vrefp vrefn vdda 0 rb_bias
+xbias ibias en cal ib1 ib2 ib3 ib4 ib5 ib6 idac vcm vrefp vrefn vdda 0 rb_bias
 xmd2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=2u
 xmd3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=2u
 xmd4 ib4 ib4 0 0 sg13_hv_nmos w=2u l=2u
 xmd5 ib5 ib5 0 0 sg13_hv_nmos w=2u l=2u
+xmd6 ib6 ib6 0 0 sg13_hv_nmos w=2u l=2u
 vdac idac 0 0
 
 vvt vtune 0 {vt0}

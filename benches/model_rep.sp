@@ -23,7 +23,7 @@ xlscal cal_on cal cal_b vddc vdda 0 rb_ls_up
 xlsclk clk clkc clkc_b vddc vdda 0 rb_ls_up
 
 * bias, tuning voltage, replica, switched-capacitor reference and comparator, as in rb_core
-xbias ibias en cal ib1 ib2 ib3 ib4 ib5 idac vcm vrefp vrefn vdda 0 rb_bias
+xbias ibias en cal ib1 ib2 ib3 ib4 ib5 ib6 idac vcm vrefp vrefn vdda 0 rb_bias
 xdac idac b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vtune en vdda 0 rb_dac
 xcvt vtune 0 cparasitic c=20f
 xrep vrefp vrefn vcm intp intn vtune ib5 win winb az azb cal vdda 0 rb_rep
@@ -37,6 +37,7 @@ xmd1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=2u
 xmd2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=2u
 xmd3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=2u
 xmd4 ib4 ib4 0 0 sg13_hv_nmos w=2u l=2u
+xmd6 ib6 ib6 0 0 sg13_hv_nmos w=2u l=2u
 
 * code a through the window ending at 3 us on a 1 MHz clock, then b, c and d, each changed
 * 30 ns after a falling edge, where the decision strobe changes it in a search

@@ -7,7 +7,7 @@ ven en 0 {vdd}
 vbench vbench 0 3.3
 ibias vbench ibias dc 10u
 vcal cal 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
-xbias ibias en cal ib1 ib2 ib3 ib4 ib5 idac vcm vrefp vrefn vdda 0 rb_bias
+xbias ibias en cal ib1 ib2 ib3 ib4 ib5 ib6 idac vcm vrefp vrefn vdda 0 rb_bias
 
 * code 34, near the typical balance
 xdac idac 0 en 0 0 0 en en 0 en en en 0 vtune en vdda 0 rb_dac
@@ -21,6 +21,7 @@ xmib2 ib2 ib2 0 0 sg13_hv_nmos w=10u l=2u
 xmib3 ib3 ib3 0 0 sg13_hv_nmos w=10u l=2u
 xmib4 ib4 ib4 0 0 sg13_hv_nmos w=10u l=2u
 xmib5 ib5 ib5 0 0 sg13_hv_nmos w=10u l=2u
+xmib6 ib6 ib6 0 0 sg13_hv_nmos w=10u l=2u
 
 .options method=gear reltol=1e-4
 .control

@@ -13,7 +13,7 @@ xlscal cal_on cal cal_b vddc vdda vss rb_ls_up
 xlsclk clk_cal clkc clkc_b vddc vdda vss rb_ls_up
 
 * bias and tuning voltage
-xbias ibias en cal ib1 ib2 ib3 ib4 ib5 idac vcm vrefp vrefn vdda vss rb_bias
+xbias ibias en cal ib1 ib2 ib3 ib4 ib5 ib6 idac vcm vrefp vrefn vdda vss rb_bias
 xdac idac b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vtune en vdda vss rb_dac
 xcvt vtune vss cparasitic c=20f
 
