@@ -120,6 +120,13 @@ sweep-duty: netlist $(OTA_NETLIST)
 sweep-load: netlist $(OTA_NETLIST)
 	signoff sim $(CONFIG) cal --corner tt --samples 0 --at cload_pf=0.9,1.1 -j 2 --out build/sweep_load
 
+# capacitance of the filter nodes and of the integration node by kind, and how each corner moves
+# it; the bench sets its own corners, so it runs at tt; outside CI
+.PHONY: node-kinds
+node-kinds: $(OTA_NETLIST)
+	signoff sim $(CONFIG) node_kinds --corner tt --samples 0 --out build/node_kinds
+	cat build/node_kinds/spec/node_kinds/tt/command.log
+
 # the drain loop's step response at tt against its loop gain; outside CI
 .PHONY: reg-step noise-groups
 reg-step: $(OTA_NETLIST)

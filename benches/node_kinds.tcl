@@ -16,6 +16,10 @@ namespace eval kinds {
         ss_85   ss typ typ 85 3.3
         ff_m40  ff typ typ -40 3.3
         ff_85   ff typ typ 85 3.3
+        res_wcs tt typ wcs 27 3.3
+        res_bcs tt typ bcs 27 3.3
+        vdd_3v0 tt typ typ 27 3.0
+        vdd_3v6 tt typ typ 27 3.6
         ss_cold ss wcs wcs -40 3.0
         ss_hot  ss wcs bcs 85 3.0
         ff_cold ff bcs wcs -40 3.6
@@ -127,7 +131,7 @@ proc kinds::measure {dir name header netlist params {gm_target ""}} {
     for {set pass 1} {1} {incr pass} {
         set nodes [run $dir node_${name}_$pass benches/model_node.sp $header $netlist \
             [dict merge [dict create vt $vt] $params]]
-        ngspice::require $nodes {node_c1 node_c2 node_y21_re node_y21_im fmeas cleg}
+        ngspice::require $nodes {node_c1_injected node_c2 node_y21_re node_y21_im fmeas cleg}
         set gm [expr {abs([dict get $nodes node_y21_re])}]
         if {$gm_target eq "" || abs($gm/$gm_target - 1) < 1e-3} {
             break
@@ -140,7 +144,7 @@ proc kinds::measure {dir name header netlist params {gm_target ""}} {
     }
     set ints [run $dir int_$name benches/node_int.sp $header $netlist [dict merge [dict create vt $vt] $params]]
     ngspice::require $ints {cint_p cint_n}
-    set result [dict create c1 [dict get $nodes node_c1] c2 [dict get $nodes node_c2] \
+    set result [dict create c1 [dict get $nodes node_c1_injected] c2 [dict get $nodes node_c2] \
         cint [expr {([dict get $ints cint_p] + [dict get $ints cint_n])/2}] leg [dict get $nodes cleg]]
     dict for {key value} $result {
         if {$value <= 0} {

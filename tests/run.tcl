@@ -715,6 +715,87 @@ test job-results-missing {a bench that printed no figure fails} -setup {
     job::results tests/cases/job_missing
 } -returnCodes error -result {tests/cases/job_missing/enable/spec/enable/tt/command.log: no figure t_settle_us}
 
+# capacitance by kind
+test kinds-number {scale suffixes, and a word that is no number fails} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    list [kinds::number 0.76p] [kinds::number 7.9e-16] [kinds::number 2meg] [kinds::number 5] \
+        [catch {kinds::number c=1f}]
+} -result {7.6e-13 7.9e-16 2000000.0 5.0 1}
+
+test kinds-cap-step {the cap corners' step read from the kit, and a missing corner fails} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    set text [slurp tests/cases/kinds_cap.lib]
+    list [format %.3f [kinds::cap_step $text wcs]] [format %.3f [kinds::cap_step $text bcs]] \
+        [catch {kinds::cap_step $text wcs_mismatch}]
+} -result {0.100 -0.100 1}
+
+test kinds-header {corners, temperature and supply replaced in a header} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    set text [kinds::header [slurp tests/cases/kinds_header.spice] ss wcs bcs -40 3.6]
+    lsearch -all -inline -regexp [split $text \n] {mos_|cap_|res_|^\.temp|vdd=}
+} -result {{.lib /pdk/models/cornerMOSlv.lib mos_ss} {.lib /pdk/models/cornerMOShv.lib mos_ss} {.lib /pdk/models/cornerRES.lib res_bcs} {.lib /pdk/models/cornerCAP.lib cap_wcs} {.temp -40} {.param vdd=3.6}}
+
+test kinds-header-missing {a header without a cap library fails} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    set text [regsub -line {^.*cornerCAP.*$} [slurp tests/cases/kinds_header.spice] {}]
+    kinds::header $text ss wcs bcs -40 3.6
+} -returnCodes error -match glob -result {header has no line for*cornerCAP*}
+
+test kinds-scale {plain capacitors scaled, devices left alone} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    lrange [split [kinds::scale_capacitors [slurp tests/cases/kinds_cells.spice] 1.1] \n] 1 4
+} -result {{X0 a b vss vss sg13_hv_nmos w=0.5u l=0.5u} {Cw0 a b 8.69e-16} {cp a vss 8.36e-13 $ fixed part} {xc1 a vss cap_cmim w=5u l=5u}}
+
+test kinds-scale-none {a netlist without a plain capacitor fails} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    kinds::scale_capacitors "X0 a b vss vss sg13_hv_nmos w=0.5u l=0.5u" 1.1
+} -returnCodes error -result {no plain capacitor in the netlist}
+
+# runs of nodes made of known parts: cmim moved by the cap corners, the scaled plain part, a
+# divider leg on the filter nodes, and a MOS part that the ss run moves by -4%
+proc kinds_runs {{step 0.1}} {
+    set parts {c1 {1.4 0.3 0.1 0.2} c2 {3.0 1.2 0.1 0.1} cint {4.0 0.8 0 0.6}}
+    set runs [dict create]
+    foreach {name cmim fixed mos} [list tt 1 1 1 cap_wcs [expr {1 + $step}] 1 1 \
+            cap_bcs [expr {1 - $step}] 1 1 fixed 1 1.1 1 ss 1 1 0.96] {
+        set run [dict create leg 0.1 lag -0.05]
+        dict for {node values} $parts {
+            lassign $values c f leg m
+            dict set run $node [expr {$cmim*$c + $fixed*$f + $leg + $mos*$m}]
+        }
+        dict set runs $name $run
+    }
+    return $runs
+}
+
+test kinds-analyse {shares and movements of known nodes} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    set figures [kinds::analyse [kinds_runs] {ss} 0.1 -0.1 1.1]
+    lmap name {c1_cmim_pct c1_fixed_pct c1_mos_pct c2_cmim_pct cint_cmim_pct cint_mos_ss_pct
+            c1_cap_wcs_pct sqrt_cap_wcs_pct f0_cap_wcs_pct f0_ss_pct} {
+        format %.2f [dict get $figures $name]
+    }
+} -result {70.00 20.00 10.00 68.18 74.07 -4.00 7.00 6.91 0.47 -0.20}
+
+test kinds-analyse-sign {cap corners read the wrong way round fail} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    kinds::analyse [kinds_runs -0.1] {ss} 0.1 -0.1 1.1
+} -returnCodes error -match glob -result {shares of c1 out of range*}
+
+test kinds-analyse-missing {a missing run fails} -setup {
+    source benches/node_kinds.tcl
+} -body {
+    kinds::analyse [dict remove [kinds_runs] fixed] {ss} 0.1 -0.1 1.1
+} -returnCodes error -match glob -result {*fixed*}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 cleanupTests
