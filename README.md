@@ -32,9 +32,9 @@ inp, inn --> rb_biquad (Gm1..Gm4, C1, C2) --> outp, outn (to the ADC)
 | rb_biquad | `spice/rb_biquad.spice` | four rb_ota, C1 and C2 in cap_cmim per side, one rppd divider per node |
 | rb_dac | `spice/rb_dac.spice` | 64-tap geometric rppd string (2.4% steps), NMOS switch tree |
 | rb_ls_up, rb_ls_dn | `spice/rb_ls_up.spice`, `spice/rb_ls_dn.spice` | 1.2 V to 3.3 V shifter without static current, hv inverter on vddc |
-| rb_scres | `spice/rb_scres.spice` | grounded C_sc pair on the integration node, reset and window phases made at 3.3 V |
+| rb_scres | `spice/rb_scres.spice` | grounded C_int pair on the integration node, cmim unit cells with a MOS gate part and a fixed part, precharged to vrefp and vrefn while az is high |
 | rb_cmp | `spice/rb_cmp.spice` | StrongARM with NMOS input pair, NOR latch and decision-done strobe |
-| rb_bias | `spice/rb_bias.spice` | mirrors of ibias, idac, vcm, vrefp and vrefn, power-down |
+| rb_bias | `spice/rb_bias.spice` | mirrors of ibias, idac and vcm, the buffered references vrefp and vrefn, the replica's and the timer's currents ib5 and ib6 while calibrating, power-down |
 | rb_core, rb_top | `spice/rb_core.spice`, `spice/rb_top.spice` | the analog blocks wired, and the IP with rb_cal |
 | rb_cal | `rtl/rb_cal.sv` | search, retained code, recal, pin code, clock gates |
 | model | `rtl/rb_biquad_model.sv` | real-number model of the DAC, transconductors, filter, replica and comparator |
@@ -345,6 +345,26 @@ and the integration node's common mode at the decisions. The search bench checks
 and the AC run at its code drew the same mismatch (the differences between the two drain errors of
 each filter transconductor, which only the draw sets, agree within 0.3 mV in a mismatch sample).
 
+The precharge bench (`benches/precharge.sp`) holds rb_bias's references, rb_scres, the replica
+at vtune 150 mV and the comparator's inputs with its tail off, and runs four periods of the phase
+plan from bench sources: az from 780 ns to the next period's start and the window from 150 to
+650 ns. In the last period it prints the precharge error of each side at release against the
+references' operating point, the step that the switches leave on the node at release, the
+references' deviation at release and at the window's end, the share of the reference step lost
+over the window, and the node's differential residue at the window's end.
+
+`node_kinds` (`benches/node_kinds.tcl`) measures the two filter nodes and one side of the
+integration node with everything on them (the replica's switched output, the precharge switches
+and the comparator's input pair), at tt and at variants that each move one kind: the two cap
+corners, the MOS corners and temperatures with typical caps, the res corners and the supply, and
+the four sign-off corners. Each variant runs at the vtune that gives the filter tt's
+transconductance, as the search would. The cmim share comes from the cap corners (the kit moves
+cmim's area and cparasitic by ±10%), the fixed share from one more run with every plain capacitor
+and the bench's load scaled by 1.1 plus the divider legs, and the MOS share is the rest. Node 1 is
+driven by its own current, since the gm1-driven reading of `model_node.sp` (the model's C1e) is
+0.9% low at tt and moves with the supply. The bench prints each node's shares and movements,
+sqrt(C1e C2e)'s movement and the f0 movement that C_int over sqrt(C1e C2e) gives.
+
 Run times at tt in the CI run of this release, one ngspice thread each, eight runs at a time on
 8 cores (wall time of the bench's folder, from its first file to its last, every attempt
 included), and the sum over the bench's corners and samples:
@@ -460,6 +480,30 @@ dBc at 0.6 Vpp (the transistors give -72.9 dBc at tt in the CI run) and -61.0 dB
 `make model-draws` runs 1,000 searches with the comparator's offset and the replica's residual gm
 error drawn at the design's budgets (1 mV and 0.5% sigma, seed 1): codes 33 to 35, f0 spread
 0.60% per sigma, from -2.41% to +2.74%.
+
+`make node-kinds` runs `node_kinds` at tt on the extracted rb_ota. rb_scres holds 96 unit cells a
+side, each of 42.9 fF of cmim, 0.92 um of NMOS gate width in inversion and 7.9 fF of plain
+capacitance that stands for a drawn metal finger capacitor, 5.63 pF a side with everything on the
+node, as before. Shares of each node, and movements against tt in percent:
+
+| node | pF | cmim | MOS | fixed | cap wcs | ss | ff | ss, -40 C | ss, 85 C | ff, -40 C | ff, 85 C | 3.0 V | 3.6 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| C1e | 2.217 | 74.0% | 5.1% | 20.9% | +7.40 | -0.30 | +0.32 | -0.09 | -0.56 | +0.62 | -0.02 | -0.39 | +0.42 |
+| C2e | 4.848 | 71.9% | 1.6% | 26.5% | +7.19 | -0.10 | +0.11 | -0.04 | -0.15 | +0.19 | +0.06 | -0.08 | +0.08 |
+| sqrt(C1e C2e) | | | | | +7.30 | -0.20 | +0.22 | -0.07 | -0.35 | +0.40 | +0.02 | -0.24 | +0.25 |
+| C_int | 5.626 | 73.3% | 13.2% | 13.5% | +7.33 | -0.31 | +0.34 | -0.27 | -0.33 | +0.36 | +0.32 | +0.01 | -0.01 |
+| f0 | | | | | +0.04 | -0.11 | +0.12 | -0.20 | +0.03 | -0.04 | +0.30 | +0.25 | -0.26 |
+
+cap bcs mirrors cap wcs (f0 -0.04%), the res corners move nothing, and at the sign-off corners f0
+moves by +0.13% (ss_cold), +0.23% (ss_hot), -0.44% (ff_cold) and +0.03% (ff_hot). The fixed part
+of the filter nodes is mostly the drawn rb_ota's wiring, the divider legs (0.15 pF a node) and
+node 2's 1 pF load. Node 1's MOS part holds gm4's lag, which reads as -0.13 pF (-6.1% of the node)
+and follows loop A's speed, so that part moves by -5.8% at ss, +6.3% at ff, +4.9% at -40 C and
+-5.9% at 85 C. C_int's MOS share is the gate (7.5%, -3.7% at ss, +4.0% at ff, +0.8% at -40 C), the
+replica's output, the switches and the comparator's input pair (4.2%), and the perimeter of the
+cmim cells (1.5%), which the kit holds fixed. The temperature and supply terms are what is left:
+node 1 grows by 0.4% from 3.3 to 3.6 V, and C_int does not. With C_int of cmim alone (95%), the
+same bench gives +2.1% and -2.4% of f0 at the cap corners.
 
 ## Documents
 
