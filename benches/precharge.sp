@@ -56,9 +56,16 @@ let release = 3u
 let opening = 3.15u
 let closing = 3.65u
 
-* settled references from the operating point, with nothing switching
+* settled references from the operating point, with nothing switching; an operating point that
+* fell back to a transient one would leave them elsewhere than between the phases
 let p0 = v(vrefp)[0]
 let n0 = v(vrefn)[0]
+meas tran rp_idle find v(vrefp) at=2.78u
+meas tran rn_idle find v(vrefn) at=2.78u
+if abs(rp_idle - p0) gt 10u or abs(rn_idle - n0) gt 10u
+  echo "Error: the references between the phases differ from their operating point"
+  print no_settled_references
+end
 meas tran p_rel find v(intp) at=$&release
 meas tran n_rel find v(intn) at=$&release
 meas tran p_open find v(intp) at=$&opening
