@@ -38,6 +38,7 @@ xmd1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=2u
 xmd2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=2u
 xmd3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=2u
 xmd4 ib4 ib4 0 0 sg13_hv_nmos w=2u l=2u
+xmd6 ib6 ib6 0 0 sg13_hv_nmos w=2u l=2u
 
 * the timer measures the period from 1.5 us on a 1 MHz clock; code a holds through the window of
 * the period from 2.5 us, then b, c and d, each changed 800 ns into its period, after the
