@@ -29,37 +29,44 @@ logic:
 flow:
 	tclsh flow/run.tcl
 
-# rb_ota drawn by its Magic script; Magic writes rppd without the EXTBlock layer, which the
-# second step adds
-layout: build/layout/rb_ota.gds
+# the drawn blocks, each by its Magic script around the shared rb_gm; Magic writes rppd without
+# the EXTBlock layer, which the second step adds
+DRAWN := rb_ota rb_rep
 
-build/layout/rb_ota.gds: layout/rb_ota.tcl layout/extblock.py
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/rb_gm.tcl layout/draw.tcl layout/extblock.py
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rb_ota.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl < /dev/null
 	klayout -b -r layout/extblock.py -rd gds=$@
 
-# the project's own check of LU.b and the wide-line spacing rules, its tests, and its run on rb_ota
-rules: build/layout/rb_ota.gds
+# the project's own check of LU.b and the wide-line spacing rules, its tests, and its run on
+# each drawn block
+rules: $(DRAWN:%=build/layout/%.gds)
 	tclsh tests/layout_rules.tcl
 	tclsh layout/rules.tcl build/layout/rb_ota.gds rb_ota
+	tclsh layout/rules.tcl build/layout/rb_rep.gds rb_rep
 
-# rb_ota's extraction with its parallel MOS fingers merged, which every bench simulates (the
-# extracted key of its [[cell]]). signoff extract copies that key's netlist when it is set, so
-# Magic's netlist is taken from a copy of the configuration without it.
-OTA_NETLIST := build/extracted/rb_ota_merged.spice
-OTA_MAGIC := build/extracted/magic
+# each drawn block's extraction with its parallel MOS fingers merged, which every bench
+# simulates (the extracted key of its [[cell]]). signoff extract copies that key's netlist when
+# it is set, so Magic's netlist is taken from a copy of the configuration without it.
+MAGIC := build/extracted/magic
+EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
 
-$(OTA_MAGIC)/rb_ota.spice: build/layout/rb_ota.gds spice/rb_ota.spice spice/rb_gm.spice signoff/rb_ota.toml
-	mkdir -p $(OTA_MAGIC)
-	grep -v '^extracted *=' signoff/rb_ota.toml > $(OTA_MAGIC)/rb_ota.toml
+$(MAGIC)/%.spice: build/layout/%.gds spice/%.spice spice/rb_gm.spice signoff/%.toml
+	mkdir -p $(MAGIC)
+	grep -v '^extracted *=' signoff/$*.toml > $(MAGIC)/$*.toml
 	rm -f $@
-	signoff extract $(OTA_MAGIC)/rb_ota.toml rb_ota --to $(OTA_MAGIC)
+	signoff extract $(MAGIC)/$*.toml $* --to $(MAGIC)
 
-$(OTA_NETLIST): $(OTA_MAGIC)/rb_ota.spice layout/merge_fingers.tcl
+build/extracted/%_merged.spice: $(MAGIC)/%.spice layout/merge_fingers.tcl
 	tclsh layout/merge_fingers.tcl $< $@
 
-layout-png: build/layout/rb_ota.gds
-	klayout -b -r layout/png.py -rd gds=$< -rd png=doc/rb_ota_layout.png
+.PRECIOUS: $(MAGIC)/%.spice
+
+layout-png: build/layout/rb_ota.gds build/layout/rb_rep.gds
+	klayout -b -r layout/png.py -rd gds=build/layout/rb_ota.gds -rd png=doc/rb_ota_layout.png
+	klayout -b -r layout/png.py -rd gds=build/layout/rb_rep.gds -rd png=doc/rb_rep_layout.png
 
 measure:
 	tclsh tests/run.tcl
@@ -68,8 +75,9 @@ measure:
 
 test: netlist measure logic rules
 
-signoff: netlist layout $(OTA_NETLIST)
+signoff: netlist layout $(EXTRACTED)
 	signoff run signoff/rb_ota.toml
+	signoff run signoff/rb_rep.toml
 	signoff run signoff/biquad.toml
 
 pending:
@@ -82,11 +90,11 @@ check: test signoff pending
 job:
 	@tclsh benches/job.tcl
 
-# the layout and its merged extraction, which every bench simulates
-extracted: $(OTA_NETLIST)
+# the layouts and their merged extractions, which every bench simulates
+extracted: $(EXTRACTED)
 
 # the tt search with rb_cal in d_cosim and as transistor cells, run outside CI
-search-agree: netlist $(OTA_NETLIST)
+search-agree: netlist $(EXTRACTED)
 	signoff sim $(CONFIG) search cal_cells --corner tt --samples 0 -j 2 --out build/search_agree
 
 clean:
@@ -101,32 +109,32 @@ CLOCK_STEPS := 0.98,1.02
 DUTY_STEPS := 0.48,0.52
 
 .PHONY: sweep-ibias sweep-clock sweep-duty sweep-load
-sweep-ibias: netlist $(OTA_NETLIST)
+sweep-ibias: netlist $(EXTRACTED)
 	signoff sim $(CONFIG) search balance --corner tt --samples 0 --at ibias_ua=$(IBIAS_STEPS) \
 		-j 5 --out build/sweep_ibias || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_ibias tt ibias_ua $(IBIAS_STEPS)
 
-sweep-clock: netlist $(OTA_NETLIST)
+sweep-clock: netlist $(EXTRACTED)
 	signoff sim $(CONFIG) search balance --corner tt --samples 0 --at fclk_mhz=$(CLOCK_STEPS) \
 		-j 3 --out build/sweep_clock || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_clock tt fclk_mhz $(CLOCK_STEPS)
 
-sweep-duty: netlist $(OTA_NETLIST)
+sweep-duty: netlist $(EXTRACTED)
 	signoff sim $(CONFIG) search balance --corner tt --samples 0 --at duty=$(DUTY_STEPS) \
 		-j 3 --out build/sweep_duty || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_duty tt duty $(DUTY_STEPS)
 
 # the self-calibrated rejection at tt with 0.9 and 1.1 pF per side
-sweep-load: netlist $(OTA_NETLIST)
+sweep-load: netlist $(EXTRACTED)
 	signoff sim $(CONFIG) cal --corner tt --samples 0 --at cload_pf=0.9,1.1 -j 2 --out build/sweep_load
 
 # the drain loop's step response at tt against its loop gain; outside CI
 .PHONY: reg-step noise-groups
-reg-step: $(OTA_NETLIST)
+reg-step: $(EXTRACTED)
 	signoff sim $(CONFIG) reg --corner tt --samples 0 --at step_mv=5 --out build/reg_step
 
 # output noise at tt by device group, an estimate; outside CI
-noise-groups: $(OTA_NETLIST)
+noise-groups: $(EXTRACTED)
 	signoff sim $(CONFIG) noise_groups --corner tt --samples 0 --out build/noise_groups
 	cat build/noise_groups/spec/noise_groups/tt/command.log
 
@@ -134,7 +142,7 @@ noise-groups: $(OTA_NETLIST)
 OFFSET_CODE := 31
 
 .PHONY: offset-residue
-offset-residue: netlist $(OTA_NETLIST)
+offset-residue: netlist $(EXTRACTED)
 	signoff sim $(CONFIG) offset_residue --corner tt --samples 0 --at code=$(OFFSET_CODE) \
 		--out build/offset_residue
 
@@ -142,7 +150,7 @@ offset-residue: netlist $(OTA_NETLIST)
 CROSSINGS := ss_cold_high,ff_hot_low,tt_res_wcs,tt_res_bcs,tt_cap_wcs,tt_cap_bcs
 
 .PHONY: crossings
-crossings: netlist $(OTA_NETLIST)
+crossings: netlist $(EXTRACTED)
 	signoff sim signoff/crossings.toml search dac tuning reg cmfb cmlatch --corner $(CROSSINGS) --samples 0 \
 		-j 6 --out build/crossings
 
@@ -151,10 +159,10 @@ TEMPS := $(shell seq -s, -40 5 85),27
 MODEL_TT := build/model_blocks/spec/model_blocks/tt/model.params
 
 .PHONY: model-blocks model-temp model-hd3 model-draws
-model-blocks: $(OTA_NETLIST)
+model-blocks: $(EXTRACTED)
 	signoff sim $(CONFIG) model_blocks --corner tt --samples 0 --out build/model_blocks
 
-model-temp: $(OTA_NETLIST)
+model-temp: $(EXTRACTED)
 	signoff sim $(CONFIG) model_blocks --corner tt --samples 0 --at temp=$(TEMPS) -j 6 \
 		--out build/model_temp
 	tclsh benches/model_sweeps.tcl temp build/model_temp
@@ -168,7 +176,7 @@ model-draws: model-blocks
 # the datasheet's plots: the calibrated response at the five corners and the tt search from the
 # transistor runs of the cal bench, HD3 and retained-code f0 from the model; outside CI
 .PHONY: plots
-plots: netlist $(OTA_NETLIST) model-hd3 model-temp layout-png
+plots: netlist $(EXTRACTED) model-hd3 model-temp layout-png
 	signoff sim $(CONFIG) cal --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 5 \
 		--out build/plots
 	python3 doc/plots.py build/plots build/model_blocks/hd3_amplitude.csv \

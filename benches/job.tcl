@@ -96,7 +96,7 @@ proc job::watch {} {
 
 proc job::main {} {
     build "logic netlist" netlist
-    build "rb_ota layout and extraction" extracted
+    build "layouts and extractions" extracted
     watch
     variable root
     variable out

@@ -32,11 +32,39 @@ proc offset::planted_gm {cells} {
     return [reg::format_subckt rb_gm_offset $ports $out]
 }
 
+# an extracted rb_rep is flat: the fingers of its plus-side loop A input that reads the drain are
+# the devices with gate xgm_drainp
+proc offset::planted_flat {body} {
+    variable offset_mv
+    set hits 0
+    set out [list]
+    foreach line $body {
+        set words [split $line]
+        if {[string tolower [string index $line 0]] in {x m}
+                && [string equal -nocase [lindex $words 2] xgm_drainp]} {
+            lset words 2 xgm_drainp_offset
+            incr hits
+        }
+        lappend out [join $words]
+    }
+    if {!$hits} {
+        error "no device with gate xgm_drainp in rb_rep"
+    }
+    lappend out "voffset xgm_drainp_offset xgm_drainp ${offset_mv}m"
+    return $out
+}
+
 # copies of rb_gm, rb_rep and rb_core in which only the replica carries the offset
 proc offset::planted_cells {cells core} {
-    set text [list [planted_gm $cells]]
     lassign [reg::subckt $cells rb_rep] ports body
-    lappend text [reg::format_subckt rb_rep_offset $ports [reg::retarget $body rb_gm rb_gm_offset {}]]
+    if {[llength [lsearch -all -nocase -regexp $body {\srb_gm(\s|$)}]]} {
+        set text [list [planted_gm $cells]]
+        set body [reg::retarget $body rb_gm rb_gm_offset {}]
+    } else {
+        set text [list]
+        set body [planted_flat $body]
+    }
+    lappend text [reg::format_subckt rb_rep_offset $ports $body]
     lassign [reg::subckt $core rb_core] ports body
     lappend text [reg::format_subckt rb_core_offset $ports [reg::retarget $body rb_rep rb_rep_offset {}]]
     return "[join $text \n\n]\n"

@@ -132,31 +132,44 @@ proc reg::break_ota {cells} {
     return $text
 }
 
-# an extracted rb_ota is flat: its cascode is the one device with drain outp and gate xgm_gatep
-proc reg::break_flat {cells} {
-    lassign [subckt $cells rb_ota] ports body
+# an extracted cell is flat: the fingers of its plus cascode are the devices with gate xgm_gatep
+# and a diffusion on outp; extra nets of the cell come out as ports after the break
+proc reg::break_flat {cells {cell rb_ota} {extra {}}} {
+    lassign [subckt $cells $cell] ports body
     set hits 0
     set others 0
+    set found {}
     set out [list]
     foreach line $body {
         set words [split $line]
         if {[string tolower [string index $line 0]] in {x m}
-                && [string equal -nocase [lindex $words 1] outp]
-                && [string equal -nocase [lindex $words 2] xgm_gatep]} {
+                && [string equal -nocase [lindex $words 2] xgm_gatep]
+                && ([string equal -nocase [lindex $words 1] outp]
+                    || [string equal -nocase [lindex $words 3] outp])} {
             lset words 2 loop_gate
             incr hits
         } elseif {[lsearch -exact -nocase [lrange $words 1 end] xgm_gatep] >= 0} {
             incr others
         }
+        foreach net $extra {
+            if {[lsearch -exact -nocase [lrange $words 1 end] $net] >= 0} {
+                dict set found $net 1
+            }
+        }
         lappend out [join $words]
     }
-    if {$hits != 1} {
-        error "expected one device with drain outp and gate xgm_gatep in rb_ota, found $hits"
+    if {!$hits} {
+        error "no device with gate xgm_gatep and a diffusion on outp in $cell"
     }
     if {!$others} {
-        error "nothing in rb_ota drives xgm_gatep besides the cascode"
+        error "nothing in $cell drives xgm_gatep besides the cascode"
     }
-    return [list [format_subckt rb_ota_loop [concat $ports xgm_gatep loop_gate] $out]]
+    foreach net $extra {
+        if {![dict exists $found $net]} {
+            error "$cell has no net $net"
+        }
+    }
+    return [list [format_subckt ${cell}_loop [concat $ports xgm_gatep loop_gate $extra] $out]]
 }
 
 # rb_ota_loop from the schematic, where rb_ota holds rb_gm, or from a flat extraction

@@ -596,7 +596,65 @@ test ota-flat-missing {no cascode on xgm_gatep fails} -setup {
     source benches/reg.tcl
 } -body {
     reg::break_any {".subckt rb_ota inp outp vss" "X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u" ".ends"}
-} -returnCodes error -result {expected one device with drain outp and gate xgm_gatep in rb_ota, found 0}
+} -returnCodes error -result {no device with gate xgm_gatep and a diffusion on outp in rb_ota}
+
+test flat-break-source {a cascode extracted with outp as its source is found too} -setup {
+    source benches/reg.tcl
+} -body {
+    lindex [split [lindex [reg::break_flat {
+        ".subckt rb_ota inp outp vss"
+        "X0 xgm_drainp xgm_gatep outp vss sg13_hv_nmos w=4u l=1u"
+        "X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u"
+        ".ends"
+    }] 0] \n] 1
+} -result {X0 xgm_drainp loop_gate outp vss sg13_hv_nmos w=4u l=1u}
+
+# the break in a flat rb_rep, with its hold nodes brought out
+test rep-flat-break {the replica's cascode breaks and the hold nodes become ports} -setup {
+    source benches/reg.tcl
+} -body {
+    reg::break_flat {
+        ".subckt rb_rep intp vdda vss"
+        "X0 outp xgm_gatep xgm_drainp vss sg13_hv_nmos w=4u l=1u"
+        "X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u"
+        "X2 vdda holdp outp vdda sg13_hv_pmos w=8u l=4u"
+        "X3 vdda holdn outn vdda sg13_hv_pmos w=8u l=4u"
+        ".ends"
+    } rb_rep {holdp holdn}
+} -result {{.subckt rb_rep_loop intp vdda vss xgm_gatep loop_gate holdp holdn
+X0 outp loop_gate xgm_drainp vss sg13_hv_nmos w=4u l=1u
+X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u
+X2 vdda holdp outp vdda sg13_hv_pmos w=8u l=4u
+X3 vdda holdn outn vdda sg13_hv_pmos w=8u l=4u
+.ends rb_rep_loop}}
+
+test rep-flat-missing-net {a hold node that is not in the cell fails} -setup {
+    source benches/reg.tcl
+} -body {
+    reg::break_flat {
+        ".subckt rb_rep intp vdda vss"
+        "X0 outp xgm_gatep xgm_drainp vss sg13_hv_nmos w=4u l=1u"
+        "X1 xgm_gatep xgm_mirrorp vdda vdda sg13_hv_pmos w=1u l=9u"
+        ".ends"
+    } rb_rep {holdp}
+} -returnCodes error -result {rb_rep has no net holdp}
+
+# the planted offset in a flat, extracted rb_rep
+test offset-flat {the loop A input that reads the plus drain takes the offset} -setup {
+    source benches/offset_residue.tcl
+} -body {
+    offset::planted_flat {
+        "X3 xgm_foldp1 xgm_drainp xgm_tailp xgm_tailp sg13_hv_pmos w=128u l=2u"
+        "X4 xgm_drainp xgm_gatep outp vss sg13_hv_nmos w=4u l=1u"
+        "C0 xgm_drainp vss 1f"
+    }
+} -result {{X3 xgm_foldp1 xgm_drainp_offset xgm_tailp xgm_tailp sg13_hv_pmos w=128u l=2u} {X4 xgm_drainp xgm_gatep outp vss sg13_hv_nmos w=4u l=1u} {C0 xgm_drainp vss 1f} {voffset xgm_drainp_offset xgm_drainp 5m}}
+
+test offset-flat-missing {a flat rb_rep without that input fails} -setup {
+    source benches/offset_residue.tcl
+} -body {
+    offset::planted_flat {"X4 xgm_drainp xgm_gatep outp vss sg13_hv_nmos w=4u l=1u"}
+} -returnCodes error -result {no device with gate xgm_drainp in rb_rep}
 
 # decks probe xgm.drainp in a schematic rb_ota and xgm_drainp in an extracted, flat one
 test flat-ota {an rb_ota without an rb_gm instance is flat, whatever follows it} -body {
