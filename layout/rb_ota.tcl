@@ -22,7 +22,7 @@ gap 1
 mos pmos invp 1 0.5 {en_b vdda} {en}
 mos pmos offlg 0.5 0.5 {vdda loadgate} {en}
 mos pmos cmd 2 2 {loadgate vdda} {loadgate}
-channel {outp - - outn - -}
+channel {outp - - outn - - loadgate - - cms}
 
 set ports {inp inn outp outn vtune cms vcm ib en vdda vss}
 trunks $ports
