@@ -543,12 +543,16 @@ the worst setup slack is 3.45 ns (slow, 1.08 V, 125 C) and the worst hold slack 
 Layout
 ------
 
-rb_ota, the filter's transconductor, is drawn (17,882 um^2, 157.0 by 113.9 um) and passes the
-kit's DRC and LVS. Its triode pair is common centroid, and loop A's input pairs are interdigitated
-with dummies. Its extraction adds 0.7 pF to node 1 and 0.55 pF to node 2, and every figure above
-marked extracted uses it, with its parallel fingers merged into one device each.
+rb_ota, the filter's transconductor (20,095 um^2, 154.6 by 130.0 um), and rb_rep, the replica
+(29,351 um^2, 160.6 by 182.7 um), are drawn around one rb_gm layout and pass the kit's DRC and LVS.
+The triode pair is common centroid, and loop A's input pairs are interdigitated with dummies. Every
+figure above marked extracted was taken with the first routing of rb_ota, whose extraction added
+0.7 pF to node 1 and 0.55 pF to node 2, and with the replica's schematic, with parallel fingers
+merged into one device each. The present routing carries 38 to 47 fF less wiring on each output.
 
 .. image:: rb_ota_layout.png
+
+.. image:: rb_rep_layout.png
 
 Limits not met
 --------------

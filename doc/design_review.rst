@@ -374,8 +374,9 @@ open until it lands.
      - The replica's M1 is one schematic device against the filter's four drawn fingers: 9.5 to
        12.1% more gm.
      - corner spread
-     - rb_rep drawn with rb_ota's rb_gm layout (next revision).
-     - Open. The lock's rb_rep limits are copied and not yet read.
+     - rb_rep drawn with rb_ota's rb_gm layout, from one script (``layout/rb_gm.tcl``).
+     - Open. ``signoff/rb_rep.toml`` ends SIGNOFF PASS (reg_pm 58.6 to 63.2 deg); the cal runs at
+       five corners wait for the retrim of C1, C2 and C_sc.
    * - R13
      - ovr raised during a search let it run on and latch its last trial: balance at 40, ovr high
        from 4 to 7 us, code 58 kept valid with ready high.

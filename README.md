@@ -110,8 +110,8 @@ sign-off command of this workplace (`signoff help`). `.ci/run` checks that each 
 
 | command | what it does |
 |---|---|
-| `make job` | the whole IP at tt from a fresh clone: builds the logic netlist, the rb_ota layout and its extraction, then runs the search with the corner frequency at the reached code and the enable bench side by side, printing a line as each phase starts and ends, and last `code`, `f0_khz`, `f0_err_pct` and `t_settle_us` |
-| `bash .ci/run` | installs what is missing, builds everything, runs the measurement tests, the logic bench, the layout rule check, `signoff run signoff/rb_ota.toml` and `signoff run signoff/biquad.toml` whole, prints `signoff/pending` (the same as `make check`), and last its wall time and CPU minutes |
+| `make job` | the whole IP at tt from a fresh clone: builds the logic netlist, the rb_ota and rb_rep layouts and their extractions, then runs the search with the corner frequency at the reached code and the enable bench side by side, printing a line as each phase starts and ends, and last `code`, `f0_khz`, `f0_err_pct` and `t_settle_us` |
+| `bash .ci/run` | installs what is missing, builds everything, runs the measurement tests, the logic bench, the layout rule check, `signoff run` of `signoff/rb_ota.toml`, `signoff/rb_rep.toml` and `signoff/biquad.toml` whole, prints `signoff/pending` (the same as `make check`), and last its wall time and CPU minutes |
 
 `make job` in a fresh clone with an empty HOME, on 8 cores, took 252 s (8.1 CPU minutes, the two
 benches running side by side) and ended with the same figures as the CI run of this release:
@@ -172,51 +172,133 @@ the en edge.
 
 ## Layout
 
-rb_ota is drawn by `layout/rb_ota.tcl`, a Magic script that places the kit's device generators in
-four rows, each device in its own guard ring, and wires every terminal on Metal3 to one Metal4
-track per net, with Metal5 trunks for the ports at the left edge. The triode pair M1 is ten
-fingers of 0.7 by 5 um in the order dummy, A A, B B, B B, A A, dummy. Loop A's input pairs are
-interdigitated ABAB BABA with end dummies, each side in an NWell tied to its own tail, and the
-PMOS loads alternate outp and outn by pairs of fingers. The zero resistors are six 25 um rppd
-segments each. Magic writes rppd without the EXTBlock layer, which `layout/extblock.py` adds
-inside each resistor cell. `make layout` writes `build/layout/rb_ota.gds` (17,882 um^2,
-157.0 by 113.9 um).
+rb_ota and rb_rep are drawn by Magic scripts, `layout/rb_ota.tcl` and `layout/rb_rep.tcl`, that
+place the kit's device generators in rows, each device in its own guard ring, and wire every
+terminal on Metal3 to one Metal4 track per net in a channel above its row, with Metal5 trunks for
+the ports and for the nets of more than one channel at the left edge. The procedures for rows,
+devices, channels and trunks are in `layout/draw.tcl`. Magic writes rppd without the EXTBlock
+layer, which `layout/extblock.py` adds inside each resistor cell. `make layout` writes
+`build/layout/rb_ota.gds` and `build/layout/rb_rep.gds`.
+
+Both scripts start with the procedure `rb_gm` of `layout/rb_gm.tcl`, which draws rb_gm in the
+lower left of the cell. Its inner nets and instances take the prefix gm_, and its ports take the
+block's net names (rb_rep passes gp, gn, vtr and end for inp, inn, vtune and en). Its four rows
+hold the fold sinks; loop A's input pairs, the zero resistors and the compensation capacitors; the
+PMOS bias, tails, mirrors and switches; and the cascodes M3, the triode pair M1, the fold cascodes,
+the NMOS bias and the switches. M1 is ten fingers of 0.7 by 5 um in the order dummy, A A, B B,
+B B, A A, dummy. Loop A's input pairs are interdigitated ABAB BABA with end dummies, each side in
+an NWell tied to its own tail. The zero resistors are six 25 um rppd segments each, and each M3 is
+two 2 um fingers around its drain. Every port's trunk reaches the top edge of this part, where the
+block carries it on, so the block's rows and wiring all lie above it. The two GDS files are equal
+on every layer below that edge (y = 110.77 um), which a KLayout XOR of the two cells showed.
+
+| block | rows above rb_gm | size | area |
+|---|---|---|---|
+| rb_ota | PMOS loads (twelve 2 by 2 um fingers, outp and outn in the order p n n p p n, end dummies), output switches, CMFB pair and tail, enable inverter | 154.6 by 130.0 um | 20,095 um^2 |
+| rb_rep | loads (eight 2 by 4 um fingers in the order dummy, p p, n n, n n, p p, dummy), sampling switches, power-down and output switches; input switches (an NMOS and a PMOS of four fingers each, in the order vrefp gp vcm gn vrefn), enable inverter, vtune switch and its delay; the two 26 by 26 um hold capacitors side by side | 160.6 by 182.7 um | 29,351 um^2 |
 
 ![rb_ota layout](doc/rb_ota_layout.png)
 
-`signoff run signoff/rb_ota.toml` checks it with the kit's KLayout deck, matches it with netgen,
-extracts its capacitance (1,988 fF of wiring) and runs the bench `ota` on the extracted block at
-five corners, which breaks the drain loop at M3's gate with node 2's load (reg_pm 60.7 to 63.5
-degrees); it ended SIGNOFF PASS on 2026-12-25. One planted slip in the script,
-`tests/faults/ota_well_tie.patch`, ties the minus pair's well to the plus pair's tail, and lvs
-must fail on it. `make rules` runs the project's own check of LU.b and the wide-line spacing rules
-(M1.e, M1.f, M2.e to M5.f, TM2.bR) on the GDS, a KLayout script without shielding, with its own
-tests that plant one violation of each rule; rb_ota has none. Every whole-circuit bench of
-`signoff/biquad.toml` simulates the extracted rb_ota. The extraction adds about 0.7 pF to node 1
-and 0.55 pF to node 2, so C1 and C2 were shrunk until rb_biquad at a fixed vtune came back within
-0.2% of the schematic's corner frequency.
+![rb_rep layout](doc/rb_rep_layout.png)
 
-Every bench simulates rb_ota from `build/extracted/rb_ota_merged.spice`, the `extracted` key of
-its cell in each configuration. `layout/merge_fingers.tcl` generates it from Magic's netlist
-(`make extracted`): parallel fingers (same model, length, finger width, gate, bulk and
-drain-source pair in either order) become one device with ng fingers and the summed width and
-junction areas and perimeters, the eight shorted dummies are dropped, and every capacitor,
-resistor and net name is kept. The kit's models take w and the junction sizes as totals over ng,
-and a short operating point in `tests/merge_fingers.tcl` gives the same current for both
-netlists to 1e-4. The 111 MOS fingers become 54 devices, and the wiring stays at 1,988 fF and 456
-capacitors. Because the key is set, `signoff extract` copies that netlist, so the Makefile takes
-Magic's from a copy of `signoff/rb_ota.toml` without the key. Sign-off matches the merged netlist
-against the schematic and compares its capacitance with Magic's. A merged device has one mismatch
-draw, with the sigma of its whole area, as the schematic's repeated units add up to.
+rb_rep is drawn from `spice/rb_rep.spice` unchanged, and every device size of it could be drawn.
+The port az has no device in the schematic, so the layout gives it a labelled stub of trunk.
 
-One run each of `cal` at tt, ss_hot and ff_cold on both netlists (before the cal bench took on
-the tone, two-tone, noise and model runs) reached the same codes, and f0 moved by at most 0.014%:
+The outputs of rb_ota are routed short. Their two trunks rise between M3p and M3n, so neither
+output's track passes the other side's cascode, and the loads start just right of them. Each
+output takes a low track with two empty tracks beside it, and the input tracks lie between the
+quiet bias tracks ib and pbias, with their trunks innermost. In rb_rep the hold trunks rise beside
+the output trunks, and the channel over the loads holds holdp, outp, outn and holdn in that order.
+The capacitors of the merged extraction, before (the first drawn routing) and after:
+
+| rb_ota, fF | before | after |
+|---|---|---|
+| outp, all its wiring capacitance | 50.7 | 12.8 |
+| outn, all its wiring capacitance | 61.2 | 13.8 |
+| outp to vss and vdda | 4.56 and 6.34 | 2.91 and 1.45 |
+| outn to vss and vdda | 2.68 and 1.35 | 2.27 and 1.32 |
+| inn to outp, inp to outn | 7.06, 0.001 | 0.038, 0.038 |
+| inp to outp, inn to outn | 0.60, 0.002 | 0.12, 0.038 |
+| outp to outn | 8.37 | 2.90 |
+| outp to xgm_gatep, outn to xgm_gaten | 16.3, 17.6 | 0.94, 0.95 |
+| outn to xgm_gatep | 16.0 | 0.039 |
+| all wiring | 1,988 | 1,830 |
+
+M3's drain junction on each output fell from 1.36 to 0.76 um^2. The shorter routing costs some
+margin, though every row still holds: the cascode gates lost their coupling to the outputs, which
+had slowed the drain loops, and node 1's CMFB loop now crosses over at 5.4 MHz in place of 4.1 MHz
+(tt).
+
+| bench, figure | before | after |
+|---|---|---|
+| `ota` (rb_ota alone), reg_pm, five corners | 60.7 to 63.6 deg | 58.6 to 62.9 deg |
+| `reg` (biquad node 2), pm_deg, five corners | 61.2 to 64.0 deg | 58.9 to 63.2 deg |
+| `reg`, loop A gain at 500 kHz, ss_hot and ff_hot | 18.5 and 19.4 dB | 19.4 and 20.4 dB |
+| `cmfb`, cmfb_pm, five corners | 51.6 to 70.3 deg | 51.0 to 65.8 deg |
+| `biquad_ac` at vtune 0.14 V, -3 dB frequency, tt, ss_hot, ff_cold | 502.9, 325.6, 906.0 kHz | 505.7, 327.6, 908.0 kHz |
+| `biquad_ac` at vtune 0.14 V, Q, tt, ss_hot, ff_cold | 0.716, 0.685, 0.757 | 0.686, 0.662, 0.716 |
+
+Node 1, which carries three outputs, lost the most, so Q fell. C1, C2 and C_sc were trimmed with
+the earlier routing and with the replica's schematic core, and are not trimmed again yet. In one
+`biquad_ac` run at tt, C1 of 34.3 um and C2 of 47.4 um a side gave 502.8 kHz and Q 0.716, as
+before.
+
+`signoff run signoff/rb_ota.toml` and `signoff run signoff/rb_rep.toml` check each block with the
+kit's KLayout deck, match it with netgen, extract its capacitance (1,830 fF and 2,133 fF of
+wiring) and run its drain loop bench on the extracted block at five corners. Both ended SIGNOFF
+PASS on 2026-12-26. The bench `ota` breaks rb_ota's loop at M3's gate with node 2's load. The
+bench `rep` (`benches/rep.tcl`) breaks rb_rep's plus side the same way in its window: inputs at
+vrefp and vrefn 0.3 V apart about vdda/2, outputs on a grounded 6.7 pF cmim a side, vtune at
+0.15 V. An operating point with the sampling switches on gives the hold voltages, which sources
+then hold while the switches are off, and the bench fails if the held outputs move more than 20 mV
+from the sampled ones (they moved at most 1.7 mV).
+
+| corner | reg_pm, rb_ota (deg) | reg_pm, rb_rep (deg) |
+|---|---|---|
+| tt | 60.6 | 60.7 |
+| ss_cold | 62.9 | 63.2 |
+| ss_hot | 59.6 | 59.8 |
+| ff_cold | 61.4 | 61.4 |
+| ff_hot | 58.6 | 58.6 |
+
+One planted slip in each script must make lvs fail. `tests/faults/ota_well_tie.patch` ties the
+minus pair's well to the plus pair's tail in `layout/rb_gm.tcl`, and
+`tests/faults/rb_rep_load_gate.patch` gives one plus-side load finger of rb_rep the gate holdn.
+Both were caught. `make rules` runs the project's own check of LU.b and the wide-line spacing
+rules (M1.e, M1.f, M2.e to M5.f, TM2.bR) on both GDS files, a KLayout script without shielding,
+with its own tests that plant one violation of each rule; neither block has any.
+
+Every bench simulates the two blocks from `build/extracted/rb_ota_merged.spice` and
+`build/extracted/rb_rep_merged.spice`, the `extracted` keys of their cells in each configuration,
+so every whole-circuit bench of `signoff/biquad.toml` now runs the replica as drawn.
+`layout/merge_fingers.tcl` generates them from Magic's netlists (`make extracted`): parallel
+fingers (same model, length, finger width, gate, bulk and drain-source pair in either order)
+become one device with ng fingers and the summed width and junction areas and perimeters, the
+shorted dummies are dropped, and every capacitor, resistor and net name is kept. The kit's models
+take w and the junction sizes as totals over ng, and a short operating point in
+`tests/merge_fingers.tcl` gives the same current for both netlists to 1e-4. Because the key is
+set, `signoff extract` copies that netlist, so the Makefile takes Magic's from a copy of each
+configuration without the key. Sign-off matches the merged netlist against the schematic and
+compares its capacitance with Magic's. A merged device has one mismatch draw, with the sigma of
+its whole area, as the schematic's repeated units add up to.
+
+| block | MOS fingers | devices after merging | shorted dummies dropped | capacitors | wiring |
+|---|---|---|---|---|---|
+| rb_ota | 113 | 54 | 8 | 425 | 1,830 fF |
+| rb_rep | 124 | 70 | 8 | 567 | 2,133 fF |
+
+One run each of `cal` at tt, ss_hot and ff_cold on both netlists of the first drawn rb_ota (111
+fingers into 54 devices, before the cal bench took on the tone, two-tone, noise and model runs)
+reached the same codes, and f0 moved by at most 0.014%:
 
 | corner | code, Magic / merged | f0 (kHz), Magic | f0 (kHz), merged | f0 moved | CPU s, Magic / merged |
 |---|---|---|---|---|---|
 | tt | 34 / 34 | 501.176 | 501.225 | +0.010% | 309 / 230 |
 | ss_hot | 57 / 57 | 519.847 | 519.920 | +0.014% | 286 / 212 |
 | ff_cold | 5 / 5 | 476.005 | 476.040 | +0.007% | 328 / 239 |
+
+The figures in Results come from the first drawn rb_ota and the replica's schematic. No
+whole-circuit bench has run with the routing and the drawn replica described here.
 
 ## Real-number model
 
@@ -298,9 +380,10 @@ against strobe as recovery and removal checks.
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). It runs
 every bench of `signoff/biquad.toml` at the five corners and the mismatch samples, and holds each
 figure to the limits copied unchanged into `signoff/biquad.limits.toml`; `signoff/rb_ota.toml`
-does the same for the drawn rb_ota with `signoff/rb_ota.limits.toml`, and adds its DRC, LVS,
-extraction and planted fault. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed stands in `signoff/pending`, which CI prints.
+and `signoff/rb_rep.toml` do the same for the drawn rb_ota and rb_rep with their own copied limits,
+and add each block's DRC, LVS, extraction and planted fault. Only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI
+prints.
 
 The whole CI run of this release (`bash .ci/run` in a clean clone with an empty HOME, on
 2026-12-26) took 26.0 minutes on 8 cores and 171.5 CPU minutes, user and system time of every
@@ -366,9 +449,9 @@ as its analog, which fails on any wrong code or ready and on any unknown output 
 code 37 must read back as 37 (reversed bits would read 41), and pd_n must follow en. One planted
 circuit fault, `tests/faults/dac_base_slip.patch`, must turn the dac_span row into a failure,
 a second, `tests/faults/idac_unit_on_ref_rail.patch`, the tuning_shift row, one planted logic slip,
-`tests/faults/valid_kept_at_start.patch`, the logic bench, and one planted layout slip (above) the
-lvs check of rb_ota. Each fault reruns only its own short bench at every corner, and none reruns
-a search.
+`tests/faults/valid_kept_at_start.patch`, the logic bench, and a planted layout slip in each drawn
+block (above) the lvs check of that block. Each fault reruns only its own short bench at every
+corner, and none reruns a search.
 
 ## Runs outside CI
 
