@@ -20,10 +20,11 @@ xcvt vtune vss cparasitic c=20f
 * filter
 xfilt inp inn outp outn vtune vcm ib1 ib2 ib3 ib4 en vdda vss rb_biquad
 
-* replica, switched-capacitor reference and comparator
+* replica, timer, integration node and comparator
 xrep vrefp vrefn vcm intp intn vtune ib5 win winb az azb cal vdda vss rb_rep
-xsc intp intn vrefp vrefn clkc cal win winb az azb vdda vss rb_scres
-xcmp intp intn clkc az up up_b strobeb cal vdda vss rb_cmp
+xtim clkc cal strobeb ib6 win winb ev az azb vdda vss rb_timer
+xsc intp intn vrefp vrefn az azb cal vdda vss rb_scres
+xcmp intp intn ev up up_b strobeb cal vdda vss rb_cmp
 xlsd up_b cmp vddc vss rb_ls_dn
 xlss strobeb strobe vddc vss rb_ls_dn
 .ends rb_core
