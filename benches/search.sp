@@ -84,6 +84,7 @@ let dc_first = 0.5u + 3*clk_period
 let dc_period = clk_period
 let dc_half_a = vahalf
 let dc_half_c = vhalf
+let dc_guard = 5n
 let t_settled = 0.5u + 2*clk_period - 10n
 meas tran dc_dref find dref at=$&t_settled
 source benches/meas/decisions.ngs

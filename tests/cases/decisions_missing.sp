@@ -38,6 +38,7 @@ let dc_period = 1u
 let dc_half_a = 1.65
 let dc_half_c = 0.6
 let dc_dref = 0.3
+let dc_guard = 5n
 source benches/meas/decisions.ngs
 .endc
 .end
