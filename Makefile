@@ -124,9 +124,15 @@ sweep-duty: netlist $(EXTRACTED)
 		-j 5 --out build/sweep_duty || echo "signoff sim exited with $$?"
 	tclsh benches/sweep.tcl build/sweep_duty tt duty $(DUTY_STEPS) 0.5
 
+# enable at tt with a 40% and a 60% clock
+.PHONY: enable-duty
+enable-duty: netlist $(EXTRACTED)
+	signoff sim $(CONFIG) enable --corner tt --samples 0 --at duty=0.4,0.6 -j 2 --out build/enable_duty
+	cat build/enable_duty/spec/enable/*/command.log
+
 # the tt search with the timer's clock about 5 ns late against rb_cal's, beside the 50% search
 .PHONY: skew
-skew: netlist $(OTA_NETLIST)
+skew: netlist $(EXTRACTED)
 	signoff sim $(CONFIG) search skew --corner tt --samples 0 -j 2 --out build/skew
 	cat build/skew/spec/search/tt/command.log build/skew/spec/skew/tt/command.log
 
