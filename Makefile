@@ -143,7 +143,7 @@ sweep-load: netlist $(EXTRACTED)
 # capacitance of the filter nodes and of the integration node by kind, and how each corner moves
 # it; the bench sets its own corners, so it runs at tt; outside CI
 .PHONY: node-kinds
-node-kinds: $(OTA_NETLIST)
+node-kinds: $(EXTRACTED)
 	signoff sim $(CONFIG) node_kinds --corner tt --samples 0 --out build/node_kinds
 	cat build/node_kinds/spec/node_kinds/tt/command.log
 
