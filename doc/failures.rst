@@ -283,3 +283,19 @@ Merged extraction: signoff extract copies the configured netlist
     With the extracted key set on rb_ota, ``signoff extract`` writes the project's own netlist in
     place of Magic's, so the merged netlist could not be made from it. Fix: the Makefile extracts
     from a copy of ``signoff/rb_ota.toml`` without the key.
+
+Search: the first decision on an unprecharged node
+    The first whole-circuit search with the timer latched code 32 and never resolved a decision.
+    The timer raised az only from a strobe, so before R1 nothing precharged the integration
+    node, which rb_scres holds at vss in power-down. The NMOS StrongARM then evaluated with its
+    inputs at 0 V, never resolved, and sent no strobe, so az never rose. Fix: the timer's az
+    latch sets in power-down and en gates its output, so the node precharges from the en edge
+    to R1.
+
+Search deck: precharge and references read on the switching edge
+    The first search with the timer printed a precharge error of 53.6 mV and a reference step of
+    124 mV at W, while the node sat within 1 mV of its reference 10 ns after the release. Both
+    were read at the crossing of the switch control, where the switches' channel charge and the
+    replica's input gates kick the node and the references for a few ns. Fix: both are read 5 ns
+    before the edge (dc_guard), and the known-answer case now puts a spike just after each edge
+    that must not count.
