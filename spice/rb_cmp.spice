@@ -1,23 +1,14 @@
-.subckt rb_cmp inp inn clk az out outb strobeb en vdda vss
+.subckt rb_cmp inp inn ev out outb strobeb en vdda vss
 
-* enable and evaluation clock
+* enable and evaluation clock, high while ev is high
 xmpe enb en vdda vdda sg13_hv_pmos w=1u l=0.45u
 xmne enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
-* evaluation starts two slow stages after the falling edge. Precharge starts with the reset phase
-* of the switched-capacitor block, so that the large kick of the input pair lands on the
-* capacitors while they precharge, and holds through the window.
-xmpd1 clkd1 clk vdda vdda sg13_hv_pmos w=0.5u l=3u
-xmnd1 clkd1 clk vss vss sg13_hv_nmos w=0.5u l=6u
-xmpd2 clkd clkd1 vdda vdda sg13_hv_pmos w=0.5u l=3u
-xmnd2 clkd clkd1 vss vss sg13_hv_nmos w=0.5u l=6u
-xmpn1 ckn1 clk vdda vdda sg13_hv_pmos w=3u l=0.45u
-xmpn2 ckn2 clkd ckn1 vdda sg13_hv_pmos w=3u l=0.45u
-xmpn3 ckn3 enb ckn2 vdda sg13_hv_pmos w=3u l=0.45u
-xmpn4 ckn az ckn3 vdda sg13_hv_pmos w=3u l=0.45u
-xmnn1 ckn clk vss vss sg13_hv_nmos w=0.5u l=0.45u
-xmnn2 ckn clkd vss vss sg13_hv_nmos w=0.5u l=0.45u
-xmnn3 ckn enb vss vss sg13_hv_nmos w=0.5u l=0.45u
-xmnn4 ckn az vss vss sg13_hv_nmos w=0.5u l=0.45u
+xmpv evb ev vdda vdda sg13_hv_pmos w=1u l=0.45u
+xmnv evb ev vss vss sg13_hv_nmos w=0.5u l=0.45u
+xmpn1 ckn1 evb vdda vdda sg13_hv_pmos w=3u l=0.45u
+xmpn2 ckn enb ckn1 vdda sg13_hv_pmos w=3u l=0.45u
+xmnn1 ckn evb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xmnn2 ckn enb vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmpb1 ckb ckn vdda vdda sg13_hv_pmos w=3u l=0.45u
 xmnb1 ckb ckn vss vss sg13_hv_nmos w=1.5u l=0.45u
 * drives the tail and four precharge gates
@@ -59,8 +50,8 @@ xmq8 outb out q3 vdda sg13_hv_pmos w=2u l=0.45u
 xmq9 outb sa vss vss sg13_hv_nmos w=0.5u l=0.45u
 xmq10 outb out vss vss sg13_hv_nmos w=0.5u l=0.45u
 
-* decision done: strobeb falls three slow stages after either side resolves, so the logic
-* captures the latch only after it has set at the slowest corner
+* decision done: strobeb falls seven slow stages after either side resolves, so that the
+* decision reaches rb_cal at least 10 ns before its strobe, even at ff_cold
 xmdp1 dn1 sa vdda vdda sg13_hv_pmos w=2u l=0.45u
 xmdp2 doneb sb dn1 vdda sg13_hv_pmos w=2u l=0.45u
 xmdn1 doneb sa vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -71,6 +62,14 @@ xmsd3 sd2 sd1 vdda vdda sg13_hv_pmos w=0.5u l=3u
 xmsd4 sd2 sd1 vss vss sg13_hv_nmos w=0.5u l=6u
 xmsd5 sd3 sd2 vdda vdda sg13_hv_pmos w=0.5u l=3u
 xmsd6 sd3 sd2 vss vss sg13_hv_nmos w=0.5u l=6u
-xmsd7 strobeb sd3 vdda vdda sg13_hv_pmos w=2u l=0.45u
-xmsd8 strobeb sd3 vss vss sg13_hv_nmos w=1u l=0.45u
+xmsd7 sd4 sd3 vdda vdda sg13_hv_pmos w=0.5u l=3u
+xmsd8 sd4 sd3 vss vss sg13_hv_nmos w=0.5u l=6u
+xmsd9 sd5 sd4 vdda vdda sg13_hv_pmos w=0.5u l=3u
+xmsd10 sd5 sd4 vss vss sg13_hv_nmos w=0.5u l=6u
+xmsd11 sd6 sd5 vdda vdda sg13_hv_pmos w=0.5u l=3u
+xmsd12 sd6 sd5 vss vss sg13_hv_nmos w=0.5u l=6u
+xmsd13 sd7 sd6 vdda vdda sg13_hv_pmos w=0.5u l=3u
+xmsd14 sd7 sd6 vss vss sg13_hv_nmos w=0.5u l=6u
+xmsd15 strobeb sd7 vdda vdda sg13_hv_pmos w=2u l=0.45u
+xmsd16 strobeb sd7 vss vss sg13_hv_nmos w=1u l=0.45u
 .ends
