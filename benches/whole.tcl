@@ -1,5 +1,6 @@
-# whole-circuit transients (the analog and rb_cal as kit cells): the deck named after the bench
-# runs through the integration settings of ngspice::run_ladder, and its figures are printed
+# transients of the whole circuit (the analog and rb_cal as kit cells) or of one block: the deck
+# named after the bench runs through the integration settings of ngspice::run_ladder, and its
+# figures are printed
 source [file join [file dirname [info script]] lib ngspice.tcl]
 
 namespace eval whole {
@@ -9,7 +10,12 @@ namespace eval whole {
         startup {t_settle_us t_ready_us t_out_us v_final_mv}
         supply {idd_ua t_ready_us}
         pdown {ipd_ua ipd_vdda_ua ipd_vddc_ua}
+        timer {window1_err_pct window8_err_pct window_err_pct open_ns w_ev_ns ev_strobe_ns
+            strobe_az_ns az_ns strobe_margin_ns idd_ua idd_cmp_ua idd_off_na}
     }
+
+    # the timer's window is timed to a few ps, which the whole circuit's 20 ns steps blur
+    variable ladder {timer timer}
 }
 
 # the supply window runs from 12.5 to 14.5 us and must start after the code has latched
@@ -27,7 +33,12 @@ proc whole::main {bench} {
     set dir $::env(SIGNOFF_DIR)
     ngspice::spiceinit $dir
     set deck [ngspice::compose $dir $bench benches/$bench.sp {}]
-    lassign [ngspice::run_ladder $dir $deck] attempt figures
+    variable ladder
+    set kind whole
+    if {[dict exists $ladder $bench]} {
+        set kind [dict get $ladder $bench]
+    }
+    lassign [ngspice::run_ladder $dir $deck $kind] attempt figures
     ngspice::require $figures [dict get $wanted $bench]
     check $bench $figures
     foreach name [dict get $wanted $bench] {

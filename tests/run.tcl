@@ -545,6 +545,26 @@ test shift-zero {a reference at 0 V fails} -body {
     shift_failure shift_zero
 } -result {1 1 {Error: the reference value is not positive}}
 
+# phases of rb_timer over a search
+test timer-known {window errors, longest phases, shortest az and strobe margin} -body {
+    set figures [case timer_known]
+    list [near [dict get $figures window1_err_pct] 0.10 0.002] [near [dict get $figures window8_err_pct] 0.12 0.002] \
+        [near [dict get $figures window_err_pct] -0.30 0.002] [near [dict get $figures open_ns] 230 0.05] \
+        [near [dict get $figures w_ev_ns] 6 0.05] [near [dict get $figures ev_strobe_ns] 25 0.05] \
+        [near [dict get $figures strobe_az_ns] 1.5 0.05] [near [dict get $figures az_ns] 244.25 0.05] \
+        [near [dict get $figures strobe_margin_ns] 13.2 0.05]
+} -result {1 1 1 1 1 1 1 1 1}
+
+# the failed measure's own error comes first, so the script's is looked for as well
+test timer-missing {a period without its window fails} -body {
+    set text [exec ngspice -b tests/cases/timer_missing.sp 2>@1]
+    list [catch {ngspice::check_log $text}] [regexp -line {^Error: a phase of period 6 .*$} $text message] $message
+} -result {1 1 {Error: a phase of period 6 is missing or out of order}}
+
+test timer-still {a decision that never changes leaves no margin, and fails} -body {
+    case timer_still
+} -returnCodes error -result {ngspice: Error: no decision changed, so the strobe margin is unknown}
+
 # the search and the measurement deck must draw the same mismatch
 proc drain_errors {values} {
     set figures [dict create]

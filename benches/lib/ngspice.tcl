@@ -168,6 +168,11 @@ namespace eval ngspice {
             {"method=gear reltol=1e-4 rshunt=1e10" ""}
             {"method=gear reltol=1e-4 rshunt=1e11" ""}
         }
+        timer {
+            {"method=gear reltol=1e-4 klu" 2n}
+            {"method=gear reltol=1e-4" 2n}
+            {"method=gear reltol=1e-4 klu" 1n}
+        }
     }
 }
 
