@@ -33,7 +33,8 @@ inp, inn --> rb_biquad (Gm1..Gm4, C1, C2) --> outp, outn (to the ADC)
 | rb_dac | `spice/rb_dac.spice` | 64-tap geometric rppd string (2.4% steps), NMOS switch tree |
 | rb_ls_up, rb_ls_dn | `spice/rb_ls_up.spice`, `spice/rb_ls_dn.spice` | 1.2 V to 3.3 V shifter without static current, hv inverter on vddc |
 | rb_scres | `spice/rb_scres.spice` | grounded C_sc pair on the integration node, reset and window phases made at 3.3 V |
-| rb_cmp | `spice/rb_cmp.spice` | StrongARM with NMOS input pair, NOR latch and decision-done strobe |
+| rb_cmp | `spice/rb_cmp.spice` | StrongARM with NMOS input pair evaluating while ev is high, NOR latch and decision-done strobe |
+| rb_timer | `spice/rb_timer.spice` | ramp timer: window of half a clock period, evaluation and auto-zero phases, all from the rising edges of clk |
 | rb_bias | `spice/rb_bias.spice` | mirrors of ibias, idac, vcm, vrefp and vrefn, power-down |
 | rb_core, rb_top | `spice/rb_core.spice`, `spice/rb_top.spice` | the analog blocks wired, and the IP with rb_cal |
 | rb_cal | `rtl/rb_cal.sv` | search, retained code, recal, pin code, clock gates |
@@ -338,6 +339,15 @@ AC. enable, wake, startup and supply each start the IP in their own way and run 
 The tuning bench holds rb_dac at code 34 on rb_bias's own idac and reads vtune with the tuning on
 and off, since the search sets the code with the reference string on and the filter runs with it
 off, and f0 follows vtune one for one (row tuning_shift, ±0.5%).
+
+The timer bench runs rb_timer over a search of ten rising edges of clk, with rb_cmp on a 5 mV
+input whose sign turns every period and rb_ls_dn on both of its outputs, as rb_cal sees them. It
+prints the error against half a period of windows 1 and 8 and of the largest of the eight, the
+longest times from R to the opening, from W to ev, from ev to the strobe and from the strobe to
+az, the shortest az, the strobe margin at rb_ls_dn's outputs, and the vdda current during the
+search and after en falls. Its own integration settings keep a 2 ns maximum step, since the
+window is read to a few ps, and its deck sets rshunt to 1e15: the 10 Gohm of the other settings
+drain the held threshold during a search.
 
 The search deck also prints the residue at the end of each of its eight windows, the strobe's
 shortest margin over the comparator's resolution and its longest delay after the falling edge,
