@@ -3,7 +3,7 @@ static comparator decision at a code applied through the pin code
 .include spice/rb_biquad.spice
 .include benches/supplies.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e13
 .csparam vddc_level={vddc}
 .csparam clk_period={1u/fclk_mhz}
 .csparam clk_duty={duty}

@@ -3,7 +3,7 @@ enable to code latched and output settled, 100 mV differential step at the en ed
 .include benches/cosim/rb_cal.spice
 .include benches/supplies.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-3 rshunt=1e10
+.options method=gear reltol=1e-3 rshunt=1e13
 .csparam vhalf={vddc/2}
 
 * logic pins, 10 ns after the clock edges

@@ -1,5 +1,5 @@
 replica residues at four codes in successive windows, the filter left out
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e13
 .include benches/supplies.spice
 .include benches/fixture.spice
 .csparam clk_period={1u/fclk_mhz}

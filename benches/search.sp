@@ -3,7 +3,7 @@ search of the whole circuit from an enable edge
 .include benches/cosim/rb_cal.spice
 .include benches/supplies.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-3 rshunt=1e10
+.options method=gear reltol=1e-3 rshunt=1e13
 .csparam vhalf={vddc/2}
 .csparam vahalf={vdd/2}
 .csparam clk_period={1u/fclk_mhz}

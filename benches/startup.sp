@@ -2,7 +2,7 @@ start-up with both rails ramping in 10 us, en high, reset released 1 us after th
 .include benches/top.spice
 .include benches/cosim/rb_cal.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-3 rshunt=1e10
+.options method=gear reltol=1e-3 rshunt=1e13
 .csparam vhalf={vddc/2}
 
 * rails

@@ -3,7 +3,7 @@ vdda current while filtering after the search
 .include benches/cosim/rb_cal.spice
 .include benches/supplies.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-3 rshunt=1e10
+.options method=gear reltol=1e-3 rshunt=1e13
 .csparam vhalf={vddc/2}
 
 vrst rst_n 0 pwl(0 0 0.51u 0 0.512u {vddc})

@@ -3,7 +3,7 @@ wake-up with the retained code, en launched 10 ns after a rising clock edge
 .include benches/cosim/rb_cal.spice
 .include benches/supplies.spice
 .include benches/fixture.spice
-.options method=gear reltol=1e-3 rshunt=1e10
+.options method=gear reltol=1e-3 rshunt=1e13
 .csparam vhalf={vddc/2}
 
 * search, 5 us of power-down, wake

@@ -18,16 +18,16 @@ xmop intp enb vss vss sg13_hv_nmos w=0.5u l=0.45u $ small switch
 xmon intn enb vss vss sg13_hv_nmos w=0.5u l=0.45u $ small switch
 
 * integration capacitance, plus side
-* drawn as 96 unit cells of 56 fF, each 42.9 fF of cmim, 0.92 um of gate width and 7.9 fF of
+* drawn as 85 unit cells of 56 fF, each 42.9 fF of cmim, 0.92 um of gate width and 7.9 fF of
 * fixed capacitance, so the shares that track the filter nodes hold when the count is trimmed.
 * The schematic carries the cmim as one device of the cells' area, which keeps the transient to
 * two nodes, and adds the cells' edge capacitance, which no corner moves, to the fixed part.
-xgp vss intp vss vss sg13_hv_nmos w=76u l=1u ng=8 $ gate in inversion, 7.5% of the node, moves with the mos corner and temperature as the filter nodes do
-cp intp vss 0.726p $ estimate of a drawn metal finger capacitor and the cells' edges, which the extraction replaces once the cell is drawn; no corner moves it, as none moves the load and wiring of the filter nodes
-xcp intp vss cap_cmim w=48.92u l=48.92u $ the 96 cells' area; the cmim holds 73% of the node, the share of sqrt(C1e C2e)
+xgp vss intp vss vss sg13_hv_nmos w=78u l=1u ng=8 $ gate in inversion, 7.5% of the node, moves with the mos corner and temperature as the filter nodes do
+cp intp vss 0.74p $ estimate of a drawn metal finger capacitor and the cells' edges, which the extraction replaces once the cell is drawn; no corner moves it, as none moves the load and wiring of the filter nodes
+xcp intp vss cap_cmim w=49.4u l=49.4u $ the 85 cells' area; the cmim holds 73% of the node, the share of sqrt(C1e C2e)
 
 * integration capacitance, minus side, as the plus side
-xgn vss intn vss vss sg13_hv_nmos w=76u l=1u ng=8 $ as on the plus side
-cn intn vss 0.726p $ as on the plus side
-xcn intn vss cap_cmim w=48.92u l=48.92u $ as on the plus side
+xgn vss intn vss vss sg13_hv_nmos w=78u l=1u ng=8 $ as on the plus side
+cn intn vss 0.74p $ as on the plus side
+xcn intn vss cap_cmim w=49.4u l=49.4u $ as on the plus side
 .ends

@@ -155,10 +155,10 @@ proc ngspice::run {dir deck} {
 namespace eval ngspice {
     variable ladders {
         whole {
-            {"method=gear reltol=1e-4 rshunt=1e10 klu" 20n}
-            {"method=gear reltol=1e-4 rshunt=1e10" 20n}
-            {"method=gear reltol=1e-4 rshunt=1e10 klu" 7n}
-            {"method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e9 klu" 7n}
+            {"method=gear reltol=1e-4 rshunt=1e13 klu" 20n}
+            {"method=gear reltol=1e-4 rshunt=1e13" 20n}
+            {"method=gear reltol=1e-4 rshunt=1e13 klu" 7n}
+            {"method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12 klu" 7n}
         }
         analog {
             {"method=gear reltol=1e-4 rshunt=1e10" ""}
