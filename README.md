@@ -8,16 +8,17 @@ corner at every enable and retains its code through power-down, so a wake-up ski
 
 Each transconductor is a pseudo-differential OTA whose input devices work in triode, with their
 drain voltage held at vtune by a regulated loop, so gm = uCox (W/L) vtune follows the DAC linearly.
-The search compares a replica OTA's current against a switched-capacitor resistor clocked from
-the 1 MHz bench clock.
+The search balances a replica OTA against an integration node over a window of exactly half a
+clock period, timed by a ramp from rising clock edges only, so the corner does not follow the
+clock's duty.
 
 ## Block diagram
 
 ```
-ibias 10 uA -> rb_bias --ib--> 4 x rb_ota (filter)        rb_rep (replica)
-                |  vcm, vrefp, vrefn, idac    ^ vtune           | i = gm * dV
-                v                             |                 v
-             rb_dac (rppd string) ------------+          rb_scres (C_sc, integration node)
+ibias 10 uA -> rb_bias --ib--> 4 x rb_ota (filter)        rb_rep (replica)     rb_timer (ramp)
+                |  vcm, vrefp, vrefn, idac    ^ vtune           | i = gm * dV     | win, az, ev
+                v                             |                 v                 v
+             rb_dac (rppd string) ------------+          rb_scres (C_int, integration node)
                 ^ b[5:0], bb[5:0] at 3.3 V                      | intp, intn
            rb_ls_up x 9 <-- code, pd_n, cal_on, clk_cal <-- rb_cal <-- rb_ls_dn x 2 <-- rb_cmp
                                                       (cmp, strobe)
@@ -136,7 +137,7 @@ and a line a minute while the two whole-circuit transients run. Its runs stay in
 | outp, outn | out | 3.3 V analog | filtered signal at common mode vcm, 1 pF load per side |
 | vcm | out | 3.3 V analog | vdda/2 |
 | ibias | in | about 0.8 V | 10 uA into the pin |
-| clk | in | 1.2 V | 1 MHz, 50% duty; f0 scales with 1/duty |
+| clk | in | 1.2 V | 1 MHz, duty 40 to 60%; f0 follows its frequency one for one |
 | rst_n | in | 1.2 V | clears the retained code and its valid flag |
 | en | in | 1.2 V | low is power-down; a rising en searches unless a valid code is retained |
 | recal | in | 1.2 V | a rising edge, or a high level at the first clock edge after en, requests one search; it must be high there after a temperature change, since a retained code is valid only at the temperature where it was set |
@@ -145,31 +146,51 @@ and a line a minute while the two whole-circuit transients run. Its runs stay in
 
 ## Calibration
 
-The replica is a fifth transconductor core (rb_gm, shared with rb_ota) in rb_rep. Its inputs see
-vrefp and vrefn (0.3 V apart around vcm at 3.3 V) during the clock's high phase, the window, and
-its outputs then charge the integration node, which carries a grounded C_sc pair of 5.4 pF per
-side. The node returns to zero when gm = 2 f_clk C_sc, so the comparator (rb_cmp) reads whether
-gm is above or below that balance at the end of each window.
+The replica is a fifth transconductor core in rb_rep, drawn with exactly the rb_gm layout of
+rb_ota. During a window its inputs see vrefp and vrefn (0.0909 vdda apart around vcm) and its
+outputs discharge the integration node, which was precharged to the same references. The node
+returns to zero when gm t_win = C_int, where C_int is everything on the node, so the comparator
+(rb_cmp) reads at the end of each window whether gm is above or below C_int / t_win. rb_timer
+makes t_win exactly half a clock period, so the balance does not depend on the clock's duty.
 
-The replica's own offset is cancelled in every clock period. During the low phase its inputs are
-shorted at vcm, its outputs are parted from the node, and each PMOS load is diode-connected onto
-a 1 pF hold capacitor, so that it samples exactly the current of its own side at the code of the
-coming window. In the window the loads hold that current and only gm dV reaches the node. The
-C_sc pair is precharged to vrefp and vrefn on the node itself during the low phase, so the node
-is never reset through vcm, and the comparator precharges in the same phase, so the kick of its
-large input pair lands while the capacitors are still being precharged.
+rb_timer uses one ramp, a cascoded 1 uA source into a stack of two 1.5 pF cmim units in series.
+Over the whole period from R1 to R2 (the first two rising edges of the calibration clock) the
+ramp runs into the measuring stack, whose middle node then holds V0 + V_T/2, and a copy of V0 is
+taken at the same instant. In every later period the same source ramps an identical dummy stack,
+so the ramp sees the same capacitance, and one continuous comparator behind matched PMOS
+followers marks the opening where the ramp crosses V0 and W where it crosses V0 + V_T/2. The
+comparator's delay and offset cancel between the two crossings, and the window is T/2 to within
+the match of the cmim units. Only rising edges of clk reach the timer.
 
-| phase, from the falling edge F | replica | C_sc and node | rb_cmp, rb_cal |
+| phase | replica | integration node | rb_cmp, rb_cal |
 |---|---|---|---|
-| F to about 35 ns | inputs at the references, outputs on the node | integrating | evaluates from about 10 ns, resolves by about 15 ns at tt |
-| about 20 ns | | | decision-done strobe, delayed three slow stages at 3.3 V: rb_cal captures the decision and sets the next trial code |
-| about 35 ns to the rising edge R | inputs at vcm, loads sampling at the new code | precharged to vrefp and vrefn | precharged |
-| R plus a few ns to F | loads held, inputs at the references | integrating | precharged |
+| W, window closes | outputs parted, inputs back at vcm | frozen, holds the residue | ev rises 4 ns after W and the StrongARM evaluates |
+| strobe, 7 slow stages after the decision | loads start sampling at the new code | precharge to vrefp and vrefn starts (az) | rb_cal captures the decision and sets the next trial code |
+| to the next rising edge R | inputs at vcm, loads sampling | precharging | StrongARM precharged |
+| R to the opening, about 160 ns | loads held | released, precharged | idle |
+| opening to W, half a period | inputs at the references, outputs on the node | integrating | idle |
+
+The replica's own offset is cancelled in every period: between the strobe and R its inputs are
+shorted at vcm and each PMOS load samples, on a 1 pF hold capacitor, the gate voltage that
+carries its own side's current at the coming window's code. The node is precharged from the
+references, which come from unity-gain buffers that run only while calibrating, so C_int sits
+within a few microvolts of its reference when the precharge is released. From the en edge to R1
+the timer holds az high, so the first window starts on a precharged node. The measurement
+period R1 to R2 has no window; its opening starts an evaluation whose strobe loads the middle
+code in rb_cal.
+
+C_int tracks the filter nodes. Per side it is cmim, the gate of an sg13_hv_nmos in inversion and
+a fixed part, in the shares of cmim, MOS and fixed capacitance that sqrt(C1e C2e) has (73%, 13%
+and 14%, measured by the `node_kinds` bench, with the replica's output and the comparator's
+input on the node), so the cap_cmim corners move the balance as they move f0. The fixed part
+stands for the 1 pF load and the wiring of the filter nodes, which no corner moves; the kit has
+no metal finger capacitor, so the schematic carries it as a plain capacitor until rb_scres is
+drawn. The search ends on the highest code below balance, and C_int is set so that the five
+corners centre on 500 kHz.
 
 rb_cal takes eight decisions with steps of 16, 8, 4, 3, 2, 1 and 1 after the first, from code
-32, and the last one only steps down, so the search ends on the highest code below balance. C_sc
-is set half a DAC step high, so that this truncation is centred. The code latches 11 us after
-the en edge.
+32, in the periods R2 to R10, and the last one only steps down. The code latches 11 us after the
+en edge.
 
 ## Layout
 
