@@ -22,10 +22,10 @@ Block diagram
 
 ::
 
-   ibias 10 uA -> rb_bias --ib--> 4 x rb_ota (filter)        rb_rep (replica)
-                   |  vcm, vrefp, vrefn, idac    ^ vtune           | i = gm * dV
-                   v                             |                 v
-                rb_dac (rppd string) ------------+          rb_scres (C_sc, integration node)
+   ibias 10 uA -> rb_bias --ib--> 4 x rb_ota (filter)        rb_rep (replica)     rb_timer (ramp)
+                   |  vcm, vrefp, vrefn, idac    ^ vtune           | i = gm * dV     | win, az, ev
+                   v                             |                 v                 v
+                rb_dac (rppd string) ------------+          rb_scres (C_int, integration node)
                    ^ b[5:0], bb[5:0] at 3.3 V                      | intp, intn
               rb_ls_up x 9 <-- code, pd_n, cal_on, clk_cal <-- rb_cal <-- rb_ls_dn x 2 <-- rb_cmp
                                                          (cmp, strobe)
@@ -65,7 +65,7 @@ Pins
    * - clk
      - in
      - 1.2 V
-     - 1 MHz, 50% duty
+     - 1 MHz, duty 40 to 60%
    * - rst_n
      - in
      - 1.2 V
@@ -122,8 +122,8 @@ Operating conditions
      - 1 MHz
      - f0 scales about 1.3% per 1% of frequency
    * - Clock duty
-     - 50% +-0.5%
-     - f0 scales about 2.6% per 1% of duty, since the replica integrates over the high phase
+     - 40 to 60%
+     - the window is half a period timed from rising edges only; see Sensitivity
    * - ibias
      - 10 uA
      - 9 to 11 uA moves the code, not f0
@@ -140,11 +140,13 @@ Operation
 
 With rst_n and en high, the analog blocks start at the en edge. If no valid code is retained,
 rb_cal starts a search: code 32 is applied at once, and eight decisions follow, one per clock
-period, with steps of 16, 8, 4, 3, 2, 1 and 1. In each high phase of clk the replica integrates
-its output current onto the integration node against a precharged C_sc, and rb_cmp decides at
-the falling edge whether gm lies above or below 2 f_clk C_sc. The last decision only steps down, so
-the code ends on the highest code below balance, and C_sc is set half a DAC step high, so that
-this truncation is centred. The code latches and ready rises about 11 us after en. The replica,
+period, with steps of 16, 8, 4, 3, 2, 1 and 1. rb_timer first measures one whole clock period
+on a ramp and then opens, in every period, a window of exactly half a period, timed from rising
+edges only. In each window the replica discharges the precharged integration node with its
+output current, and rb_cmp decides once the window has closed whether gm lies above or below
+C_int / t_win, where C_int is everything on the node, built of cmim, MOS gate and fixed
+capacitance in the shares of the filter nodes. The last decision only steps down, so the code ends
+on the highest code below balance, and C_int is set so that the corners centre on 500 kHz. The code latches and ready rises about 11 us after en. The replica,
 comparator and references are off outside the search.
 
 With en low every analog block is off and the code is kept. The next rising en with a valid code
