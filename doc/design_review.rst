@@ -338,10 +338,9 @@ Review of the second build
 
 The built design was read and simulated at ss_hot and ff_cold with the phase controls, the
 integration node, the comparator and vtune saved, and its f0 error was taken apart term by term
-with the real-number model's block runs at every corner. R13 and R16 are fixed in this release.
-R9 to R12, R14 and R15 belong to the tuning loop's next revision (a T/2 timer, decisions on a
-frozen node, C_int that tracks the nodes, and the replica drawn as the filter's OTA), and stay
-open until it lands.
+with the real-number model's block runs at every corner. R13 and R16 were fixed in the previous
+release, and R9 to R12, R14 and R15 in this one, with the revised tuning loop (rb_timer, a
+decision on a frozen node, C_int that tracks the nodes, rb_rep drawn with rb_ota's rb_gm layout).
 
 .. list-table::
    :header-rows: 1
@@ -356,27 +355,37 @@ open until it lands.
      - The window is the clock's high phase, so gm = C_int / T_high and a 45% clock gives +10.9%
        at tt (model search).
      - breaks f0 with a real clock
-     - A window of exactly T/2 from a ramp timer timed from rising edges (next revision).
-     - Open. ``make sweep-duty`` records 48% and 52% today (+5.57% and -4.84%).
+     - rb_timer: one ramp measures a whole period, a 1:1 stack of cmim units holds half of it, and
+       the same ramp times every window from V0 to V0 + V_T/2 on one comparator, from rising edges
+       only.
+     - Rows timer_window (every corner) and timer_duty (40% and 60% at tt) on the ``timer`` bench;
+       the search prints window_err_pct at every corner (``cal``); ``make sweep-duty`` and ``make
+       skew`` for the whole search (README, Runs outside CI).
    * - R10
      - C_sc is cmim alone while the nodes are about two thirds cmim, so the cap corners move f0 by
        +3.0 to +3.1% at ss and -3.5 to -3.7% at ff.
      - stretch row missed at ss_hot and ff_cold
-     - C_int of the same kinds of capacitance as the nodes (next revision).
-     - Open. ``cal`` at five corners; ``make crossings`` records the cap_cmim corners.
+     - C_int per side of cmim, an NMOS gate in inversion and a fixed part in the shares of
+       sqrt(C1e C2e), measured by the ``node_kinds`` bench with the replica and comparator on the
+       node.
+     - ``node_kinds``: the cap corners move the balance against f0 by +0.04% (wcs) and -0.04%
+       (bcs); ``cal`` at five corners (README).
    * - R11
      - The window opens eight slow stages after R while the comparator samples two stages after
        F, with the replica still integrating.
      - corner spread
-     - Decide on a frozen node, precharge and auto-zero from the strobe (next revision).
-     - Open.
+     - The window closes at W, rb_cmp evaluates on ev 4 ns later on the frozen node, and the
+       precharge and the auto-zero start from the strobe.
+     - The search prints the window against T/2, the node's movement from W to the resolution
+       and the strobe's delay at every corner (``cal``); benches/meas/decisions.ngs with its tests.
    * - R12
      - The replica's M1 is one schematic device against the filter's four drawn fingers: 9.5 to
        12.1% more gm.
      - corner spread
-     - rb_rep drawn with rb_ota's rb_gm layout, from one script (``layout/rb_gm.tcl``).
-     - Open. ``signoff/rb_rep.toml`` ends SIGNOFF PASS (reg_pm 58.6 to 63.2 deg); the cal runs at
-       five corners wait for the retrim of C1, C2 and C_sc.
+     - rb_rep drawn around the same rb_gm layout as rb_ota (layout/rb_gm.tcl), extracted in every
+       bench.
+     - ``signoff run signoff/rb_rep.toml`` (DRC, LVS, reg_pm at five corners, the planted slip
+       rb_rep_load_gate caught by LVS); a KLayout XOR shows both cells equal below the rb_gm part.
    * - R13
      - ovr raised during a search let it run on and latch its last trial: balance at 40, ovr high
        from 4 to 7 us, code 58 kept valid with ready high.
@@ -392,13 +401,16 @@ open until it lands.
    * - R14
      - vrefp and vrefn move about -240 mV when the precharge releases.
      - about 0.2 to 0.5% of f0
-     - Low-impedance references while tuning (next revision).
-     - Open.
+     - Unity-gain buffers on both references, running only while calibrating, with no
+       decoupling capacitor.
+     - The search prints the precharge error and the references' deviation 5 ns before the
+       release and before W at every corner (``cal``); the ``precharge`` bench at five corners.
    * - R15
      - The strobe reaches rb_cal 5.76 ns after the decision at ff_cold.
      - thin timing margin
-     - At least 10 ns at the pins (next revision).
-     - Open. The search deck prints the strobe's margin over the comparator's resolution today.
+     - rb_cmp's strobe chain lengthened to seven slow stages at 3.3 V.
+     - Row strobe_margin (at least 10 ns at rb_cal's side of the shifters, every corner) on the
+       ``timer`` bench; the search prints the margin at rb_cal's pins (``cal``).
    * - R16
      - ``make job`` stopped at once on a fresh clone, since it did not build the rb_ota layout,
        and then printed nothing for about 11 minutes.
@@ -411,8 +423,8 @@ open until it lands.
 Review of the third plan
 ------------------------
 
-W1 to W4 concern the next revision of the tuning loop and stay open until it lands. W5 is fixed
-in this release.
+W1, W2 and W4 are fixed in this release with the revised tuning loop, and W5 was fixed in the
+previous one. W3 concerns the tracking mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -426,25 +438,28 @@ in this release.
    * - W1
      - Analog phases timed from clk's level: a 40% clock shorts the replica 120 ns before W.
      - breaks the duty independence
-     - Every analog phase timed from the opening, W and the strobe (next revision).
-     - Open.
+     - Every analog phase comes from the timer's opening, W and the strobe; clk's rising edges
+       reach only the timer and rb_cal.
+     - Row timer_duty; ``make enable-duty`` (enable at 40% and 60% at tt) and ``make sweep-duty``
+       (README, Runs outside CI).
    * - W2
      - C_sc moves 150 mV in about 440 ns from 15 kohm taps and is 8 to 11 mV short at release.
      - corner spread
-     - Followers or sources of at most 8 kohm (next revision).
-     - Open.
+     - Reference buffers with about 3 kohm out.
+     - The search prints the precharge error at release at every corner (``cal``).
    * - W3
      - Tracking with eight agreeing decisions toggles between two codes when the balance lies
        inside a step.
      - breaks f0 in tracking
      - A one-code dead band (tracking mode).
-     - Open.
+     - Open: the tracking mode is not built (``signoff/pending``, tracking_mode).
    * - W4
      - The corner budgets did not close, and two ramp sources would set the window by their
        ratio.
      - stretch row unreachable as planned
-     - C_int with a fixed part for the load, one ramp and one capacitor (next revision).
-     - Open.
+     - C_int with a fixed part for the load; one ramp source and one stack of cmim units for both
+       the period and the window.
+     - ``cal`` at five corners; the ``timer`` bench at five corners.
    * - W5
      - Separate hd3, job, noise and model benches each ran a whole-circuit search at every
        corner, and the model's planted fault reran one more: the whole CI took about 366 CPU
