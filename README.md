@@ -429,7 +429,9 @@ carries 1 pF. The whole-circuit decks go through `benches/whole.tcl` and the sea
 (gear at reltol 1e-4 with KLU, then with Sparse, then with KLU and a 7 ns maximum step, then at
 reltol 1e-3 with looser absolute tolerances) and move to the next only when ngspice stops with
 "timestep too small" (see `doc/failures.rst`); each prints the attempt that completed. A deck
-that sets its own rshunt keeps it through every setting. In the CI run of this release, start-up
+that sets its own rshunt keeps it through every setting. Every deck with rb_timer sets rshunt to
+1e13 or more (1e12 in the last whole-circuit setting), since 10 Gohm from every node drains the
+timer's held threshold by about 5 mV over a search and shortened window 8 by 0.45%. In the CI run of this release, start-up
 needed the third setting at ss_cold and ff_cold, the search of `cal` at ff_hot and the HD3 block
 run of its model at ss_hot the second, and every other run completed in the first. The noise
 figure is an
@@ -450,12 +452,18 @@ prints the error against half a period of windows 1 and 8 and of the largest of 
 longest times from R to the opening, from W to ev, from ev to the strobe and from the strobe to
 az, the shortest az, the strobe margin at rb_ls_dn's outputs, and the vdda current during the
 search and after en falls. Its own integration settings keep a 2 ns maximum step, since the
-window is read to a few ps, and its deck sets rshunt to 1e15: the 10 Gohm of the other settings
-drain the held threshold during a search.
+window is read to a few ps, and its deck sets rshunt to 1e15. The measurement period R1 to R2 has
+no window, and its evaluation follows its opening. Its rows are timer_window (every window within
+±0.2% of half a period, every corner), timer_duty (the same at 40% and 60% duty at tt),
+strobe_margin (at least 10 ns) and timer_az (at least 250 ns of precharge and auto-zero).
 
-The search deck also prints the residue at the end of each of its eight windows, the strobe's
-shortest margin over the comparator's resolution and its longest delay after the falling edge,
-and the integration node's common mode at the decisions. The search bench checks that the search
+The search deck also prints, from the eight windows of its search (`benches/meas/decisions.ngs`):
+the residue at each W, the largest window error against half a period, the latest opening after
+its rising edge, the node's largest movement from W to the comparator's resolution (its
+regeneration kicks the frozen node after the decision is taken), the precharge error and the
+references' deviation from their value before R1, read 5 ns before the release and before W, the
+strobe's shortest margin over a change of cmp at rb_cal's pins, its longest delay after W, and
+the integration node's common mode at W. The search bench checks that the search
 and the AC run at its code drew the same mismatch (the differences between the two drain errors of
 each filter transconductor, which only the draw sets, agree within 0.3 mV in a mismatch sample).
 
