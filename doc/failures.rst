@@ -299,3 +299,19 @@ Search deck: precharge and references read on the switching edge
     replica's input gates kick the node and the references for a few ns. Fix: both are read 5 ns
     before the edge (dc_guard), and the known-answer case now puts a spike just after each edge
     that must not count.
+
+Timer: rshunt drained the held threshold
+    With the whole-circuit settings' rshunt of 10 Gohm, every node of rb_timer leaked to ground
+    and the held threshold V0 + V_T/2 fell during the search: the tt search read windows 0.29%
+    short, and the timer bench shortened window 8 by 0.45%. Fix: every deck with rb_timer sets
+    rshunt to 1e13 or more (1e12 in the last whole-circuit setting), which reads the same as
+    1e15 in the timer bench.
+
+Timer: the measurement period ran the node to a rail
+    The first timer opened a window in the measurement period R1 to R2 too. At ff_cold vtune was
+    still settling from the enable, the replica's held loads then drove both sides of the node up
+    by 0.4 V in 70 ns, and the search stopped with "timestep too small" in two integration
+    settings. Fix: the window opens only from R2, and the measurement period's opening starts the
+    evaluation whose strobe loads the middle code. Gating the window with the edge counter's own
+    output first let the measurement period's opening through for a few ns at R2, before the
+    reset pulse cleared it; the gate now acts two slow stages after R2.
