@@ -159,6 +159,8 @@ namespace eval ngspice {
             {"method=gear reltol=1e-4 rshunt=1e13" 20n}
             {"method=gear reltol=1e-4 rshunt=1e13 klu" 7n}
             {"method=gear reltol=1e-3 abstol=1e-11 vntol=1e-5 rshunt=1e12 klu" 7n}
+            {"method=gear reltol=1e-4 rshunt=1e13 klu" 13n}
+            {"method=gear reltol=1e-4 rshunt=1e13 klu" 3n}
         }
         analog {
             {"method=gear reltol=1e-4 rshunt=1e10" ""}

@@ -425,9 +425,10 @@ measures in an analog-only deck at the reached code applied through the pin code
 (`benches/calibrated.tcl`). Sources are 1 kohm per side with 10 ns edges at 1.65 V common mode,
 the clock has 2 ns edges through 100 ohm, ibias comes from the bench's own supply, and each output
 carries 1 pF. The whole-circuit decks go through `benches/whole.tcl` and the search through
-`benches/calibrated.tcl`. Both run a deck with the first of four fixed integration settings
+`benches/calibrated.tcl`. Both run a deck with the first of six fixed integration settings
 (gear at reltol 1e-4 with KLU, then with Sparse, then with KLU and a 7 ns maximum step, then at
-reltol 1e-3 with looser absolute tolerances) and move to the next only when ngspice stops with
+reltol 1e-3 with looser absolute tolerances, then with KLU and 13 ns and 3 ns maximum steps,
+which change the step sequence that a stop depends on) and move to the next only when ngspice stops with
 "timestep too small" (see `doc/failures.rst`); each prints the attempt that completed. A deck
 that sets its own rshunt keeps it through every setting. Every deck with rb_timer sets rshunt to
 1e13 or more (1e12 in the last whole-circuit setting), since 10 Gohm from every node drains the
