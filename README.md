@@ -515,8 +515,33 @@ corner, and none reruns a search.
 
 ## Runs outside CI
 
-Each of these was run once on 2026-12-25 on the schematic netlists, before rb_ota was drawn,
-unless it says otherwise. None was run again in this release. The runs with the extracted rb_ota
+The runs of this release with the revised tuning loop, each on 2026-12-26 at the commit that
+the CI run of this release checked or the one before it, with both drawn blocks extracted:
+
+The timer bench at the five corners with the whole-circuit fixes in rb_timer (`signoff sim
+signoff/biquad.toml timer`): the largest window error is +0.036% at tt, +0.097% at ss_cold,
++0.023% at ss_hot, +0.030% at ff_cold and -0.069% at ff_hot, and +0.033% and +0.036% at tt with a
+40% and a 60% clock. The opening comes 129 to 191 ns after R, az lasts at least 266 ns (ss_hot),
+and the strobe reaches rb_cal's side of the shifters at least 14.4 ns (ff_cold) after the decision.
+With mismatch the block as first built, before its az, window and measurement-period changes, gave
+a worst window of -0.020% to +0.099% over 4 seeds at tt (mean plus 3 sigma 0.19%); the 12-sample
+run is still open (`signoff/pending`).
+
+`make node-kinds` (tt, with the first routing of rb_ota): C1e is 74.0% cmim, 5.1% MOS and 20.9%
+fixed, C2e 71.9%, 1.6% and 26.5%, and C_int as built 73.3%, 13.2% and 13.5% (its MOS share also
+stands in for the MOS part of the fixed share's temperature movement). The cap corners move the
+balance against f0 by +0.04% (wcs) and -0.04% (bcs), against +2.1% and -2.4% with C_int of cmim
+alone in the same bench. The MOS corners and temperatures move it by -0.20 to +0.30%, the supply
+by +0.25 and -0.26% (C1e grows 0.4% from 3.3 to 3.6 V and C_int does not).
+
+The precharge bench at the five corners leaves C_int within 0.044 mV of its reference at release
+(ss_hot; 0.004 to 0.015 mV elsewhere), against 0.15 mV, and the switches step the node by 0.84 to
+1.49 mV differentially at release, about 0.11% of f0. The references dip by about 50 mV for under
+10 ns when the replica's inputs switch onto them at the opening.
+
+The runs below were made once on 2026-12-25 on the schematic netlists, before rb_ota was drawn,
+unless it says otherwise, with the previous tuning loop, whose window was the clock's high phase.
+None was run again in this release. The runs with the extracted rb_ota
 used Magic's netlist, before the merged extraction, which moves f0 by at most 0.014% at the same
 code, and the benches as they were then: the search and AC of today's `search` bench ran under the
 name `cal`, and the rejection under the name `job`.
