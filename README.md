@@ -527,14 +527,16 @@ With mismatch the block as first built, before its az, window and measurement-pe
 a worst window of -0.020% to +0.099% over 4 seeds at tt (mean plus 3 sigma 0.19%); the 12-sample
 run is still open (`signoff/pending`).
 
-`make node-kinds` (tt, with the first routing of rb_ota): C1e is 74.0% cmim, 5.1% MOS and 20.9%
-fixed, C2e 71.9%, 1.6% and 26.5%, and C_int as built 73.3%, 13.2% and 13.5% (its MOS share also
+`make node-kinds` (tt, with the first routing of rb_ota and the schematic replica, and C_int as
+first sized, 96 unit cells a side, before it was trimmed by 11% for the drawn replica with the
+same shares): C1e is 74.0% cmim, 5.1% MOS and 20.9% fixed, C2e 71.9%, 1.6% and 26.5%, and C_int
+73.3%, 13.2% and 13.5% (its MOS share also
 stands in for the MOS part of the fixed share's temperature movement). The cap corners move the
 balance against f0 by +0.04% (wcs) and -0.04% (bcs), against +2.1% and -2.4% with C_int of cmim
 alone in the same bench. The MOS corners and temperatures move it by -0.20 to +0.30%, the supply
 by +0.25 and -0.26% (C1e grows 0.4% from 3.3 to 3.6 V and C_int does not).
 
-The precharge bench at the five corners leaves C_int within 0.044 mV of its reference at release
+The precharge bench at the five corners, with C_int as first sized, leaves it within 0.044 mV of its reference at release
 (ss_hot; 0.004 to 0.015 mV elsewhere), against 0.15 mV, and the switches step the node by 0.84 to
 1.49 mV differentially at release, about 0.11% of f0. The references dip by about 50 mV for under
 10 ns when the replica's inputs switch onto them at the opening.
