@@ -559,10 +559,9 @@ merged into one device each. The present routing carries 38 to 47 fF less wiring
 Limits not met
 --------------
 
-The stretch row of +-3% on the corner frequency is missed at ss_hot (+3.98%) and ff_cold
-(-4.79%), since the drawn rb_ota adds capacitance that is not cmim and tracks the cmim corners only
-in part. The HD3 stretch row of -50 dBc is met. The design's own budgets that are not met are
-listed with their best figures in the README and in ``signoff/pending``: the PMOS load mismatch
-(4.4% of the signal current per sigma against 1%), vtune settling (46 to 62 ns against 25 ns),
-the non-cmim part of each node (39% and 31% against 25%) and loop A's gain at 500 kHz (18.5 dB at
-ss_hot against 20 dB). None of them fails a row of the specification.
+The stretch row of +-3% on the corner frequency is met at every corner with the revised tuning
+loop (-1.18% at ss_hot to +2.99% at ff_cold in the cal runs of 2026-12-26), and so is the HD3
+stretch row of -50 dBc. The design's own budgets that are not met are listed with their best
+figures in the README and in ``signoff/pending``: the PMOS load mismatch (4.4% of the signal
+current per sigma against 1%), vtune settling (46 to 62 ns against 25 ns) and loop A's gain at
+500 kHz (19.4 dB at ss_hot against 20 dB). None of them fails a row of the specification.
