@@ -53,56 +53,47 @@ from 462 s to 175 s of CPU. `make search-agree` runs the tt search both ways.
 
 ## Results
 
-Every figure below comes from one whole CI run of this release (`bash .ci/run` in a clean clone
-with an empty HOME, on 2026-12-26, `signoff run signoff/biquad.toml`, verdict SIGNOFF PASS), at
-five corners and 12 mismatch samples at tt, with the last release's CI run in parentheses. rb_ota
-is its extracted layout in every bench (its drain loop also on the block alone, `signoff run
-signoff/rb_ota.toml`, SIGNOFF PASS); every other block is its schematic, which is why signoff
-labels the rows "on the schematic". Every row prints a figure at every corner that the
-specification asks for.
+The rows f0, cal_code, hd3, job, noise and model, and the first seven mismatch samples, come from
+the cal and search benches of this revision's CI run (`bash .ci/run` in a clean clone of commit
+24ac71c with an empty HOME, 2026-12-26), which had not finished its other benches when this was
+written; rb_ota and rb_rep ended SIGNOFF PASS in it. The other rows give the previous release's CI
+run, whose loop timed its window from the clock's high phase, and are marked so. The previous
+release's figures are in parentheses. rb_ota and rb_rep are their extracted layouts in every bench;
+every other block is its schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +0.25 (+0.24) | +2.30 (+2.30) | +3.98 (+3.97) | -4.79 (-4.80) | -0.87 (-0.85) | met; the stretch is missed at ss_hot and ff_cold |
-| cal_code, cal.code | 2 to 61 | 34 (34) | 19 (19) | 57 (57) | 5 (5) | 45 (45) | met |
-| f0_mc, search.f0_err_pct, 12 samples | ±6 at 3 sigma | -3.44 to +3.19 at 3 sigma, samples -2.99 to +1.09 (-2.29 to +2.42, samples -1.36 to +1.54) | | | | | met |
-| hd3, cal.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 (-72.9) | -67.7 (-67.7) | -74.4 (-74.4) | -69.2 (-69.2) | -75.6 (-75.6) | met |
-| enable, enable.t_settle_us (us) | 15 | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 11.22 (11.22) | met |
-| vcm_search, enable.vcm_dev_mv (mV) | 10 | 1.38 (1.38) | 1.08 (1.08) | 0.78 (0.77) | 1.79 (1.79) | 1.74 (1.74) | met |
-| wake, wake.t_settle_us (us) | 5 | 3.79 (3.80) | 3.62 (3.60) | 3.15 (3.13) | 3.94 (3.94) | 3.64 (3.65) | met |
-| startup, startup.t_settle_us (us) | 15 | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.73 (10.74) | met |
-| supply, supply.idd_ua (uA) | 330 | 228.8 (228.9) | | | | | met |
-| powerdown, pdown.ipd_ua (uA) | 2 | | | | | 1.21 (1.26) | met (0.007 of it on vdda) |
-| dac_span, dac.span_ratio | at least 3 | 4.46 (4.46) | 4.45 (4.45) | 4.47 (4.47) | 4.45 (4.45) | 4.47 (4.47) | met |
-| tuning_shift, tuning.tuning_shift_pct (%) | ±0.5 | below 2e-9 at every corner (new row) | | | | | met |
-| job_tt, job, cal.reject_db (dB) | at least 20 | 22.95 (22.96) | 22.68 (22.68) | 22.23 (22.24) | 23.91 (23.92) | 23.06 (23.05) | met |
-| reg_pm, reg.pm_deg | at least 45 | 62.5 (62.5) | 64.0 (64.0) | 61.5 (61.5) | 63.3 (63.3) | 61.2 (61.1) | met |
-| cmfb_pm, cmfb.pm_deg | at least 45 | 57.3 (57.3) | 60.5 (60.5) | 51.6 (51.6) | 70.3 (70.3) | 55.5 (55.5) | met |
-| cm_recovery, cmlatch.t_recover_us (us) | 5 | 1.89 (1.89) | 2.95 (2.95) | 1.76 (1.76) | 3.13 (3.16) | 2.26 (2.26) | met |
-| noise, cal.out_uvrms (uV), estimate from .noise | reported | 674 (674) | 520 (520) | 472 (472) | 960 (960) | 837 (837) | gates nothing |
-| model, cal.model_f0_diff_pct (%) | ±3 | -0.12 (-0.10) | -0.14 (-0.13) | -0.12 (-0.10) | -0.11 (-0.10) | -0.19 (-0.21) | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 (0, 0) | | | | | met |
-| flow_drc, flow_setup, flow_hold | 0, at least 0, at least 0 | 0 violations, 3.450 ns, 0.117 ns (0, 3.257 ns, 0.198 ns) | | | | | met (slow and fast inside the flow) |
+| f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +0.27 (+0.25) | -0.42 (+2.30) | -1.18 (+3.98) | +2.99 (-4.79) | +1.98 (-0.87) | met, and the stretch too |
+| cal_code, cal.code | 2 to 61 | 34 (34) | 18 (19) | 55 (57) | 8 (5) | 46 (45) | met |
+| f0_mc, search.f0_err_pct, 12 samples | ±6 at 3 sigma | samples 1 to 7: -1.13 to +2.27; the other five had not run (previous release -3.44 to +3.19 at 3 sigma) | | | | | not yet judged |
+| hd3, cal.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 (-72.9) | -67.6 (-67.7) | -74.3 (-74.4) | -69.6 (-69.2) | -75.8 (-75.6) | met |
+| enable, enable.t_settle_us (us), previous release | 15 | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 11.22 (11.22) | met |
+| vcm_search, enable.vcm_dev_mv (mV), previous release | 10 | 1.38 (1.38) | 1.08 (1.08) | 0.78 (0.77) | 1.79 (1.79) | 1.74 (1.74) | met |
+| wake, wake.t_settle_us (us), previous release | 5 | 3.79 (3.80) | 3.62 (3.60) | 3.15 (3.13) | 3.94 (3.94) | 3.64 (3.65) | met |
+| startup, startup.t_settle_us (us), previous release | 15 | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.73 (10.74) | met |
+| supply, supply.idd_ua (uA), previous release | 330 | 228.8 (228.9) | | | | | met |
+| powerdown, pdown.ipd_ua (uA), previous release | 2 | | | | | 1.21 (1.26) | met (0.007 of it on vdda) |
+| dac_span, dac.span_ratio, previous release | at least 3 | 4.46 (4.46) | 4.45 (4.45) | 4.47 (4.47) | 4.45 (4.45) | 4.47 (4.47) | met |
+| tuning_shift, tuning.tuning_shift_pct (%), previous release | ±0.5 | below 2e-9 at every corner (new row) | | | | | met |
+| job_tt, job, cal.reject_db (dB) | at least 20 | 22.96 (22.95) | 23.27 (22.68) | 23.17 (22.23) | 22.53 (23.91) | 22.44 (23.06) | met |
+| reg_pm, reg.pm_deg, previous release | at least 45 | 62.5 (62.5) | 64.0 (64.0) | 61.5 (61.5) | 63.3 (63.3) | 61.2 (61.1) | met |
+| cmfb_pm, cmfb.pm_deg, previous release | at least 45 | 57.3 (57.3) | 60.5 (60.5) | 51.6 (51.6) | 70.3 (70.3) | 55.5 (55.5) | met |
+| cm_recovery, cmlatch.t_recover_us (us), previous release | 5 | 1.89 (1.89) | 2.95 (2.95) | 1.76 (1.76) | 3.13 (3.16) | 2.26 (2.26) | met |
+| noise, cal.out_uvrms (uV), estimate from .noise | reported | 673 (674) | 527 (520) | 490 (472) | 919 (960) | 823 (837) | gates nothing |
+| model, cal.model_f0_diff_pct (%) | ±3 | -0.05 (-0.12) | +0.04 (-0.14) | +0.03 (-0.12) | -0.14 (-0.11) | -2.74 (-0.19) | met; at ff_hot the model's search ends one code lower (45 against 46) |
+| logic_bench, logic_reset, previous release | 0, 0 | 0, 0 (0, 0) | | | | | met |
+| flow_drc, flow_setup, flow_hold, previous release | 0, at least 0, at least 0 | 0 violations, 3.450 ns, 0.117 ns (0, 3.257 ns, 0.198 ns) | | | | | met (slow and fast inside the flow) |
 
-Three changes move figures. rb_ota is now simulated from its merged extraction, which moves f0 by
-+0.007 to +0.014% at the same codes (Layout), and the calibrated rows by no more than their last
-digit. The merged netlist also orders the devices differently, so each mismatch sample draws anew:
-the new 12 samples spread by 1.1% per sigma against 0.78% before. In the kit's models a merged
-device's threshold sigma follows its whole area, as the sum of its separate fingers' would, and two
-estimates of a sigma from 12 samples each differ by a ratio of 1.4 about one time in four. The
-second change is rb_cal's ovr abort, which synthesises to 195 cells in place of 196 with a
-different mix; the power-down current, almost all of it the cells' leakage on vddc, fell from 1.26
-to 1.21 uA, and the flow's slack moved (Logic and flow). The third is the shorter idle time before
-en and after the last reading, which changes ngspice's time steps: wake moved by up to 20 ns, one
-maximum time step, and the other settling times by less.
-
-At tt the search lands on code 34 with the corner at 501.2 kHz and Q 0.711. The strobe comes at
-least 5.9 ns after the comparator resolves (ff_cold) and at most 29 ns after the falling edge
-(ss_hot), and the integration node's common mode at the decisions stays within 40 mV of vcm.
-The corners spread f0 from -4.79% to +3.98%, wider than the 4.6% of the first loop A on the
-schematic: the resized loop A and the drawn block's capacitance, which is not cmim, both add to
-it (`doc/failures.rst`). The mismatch samples land on codes 32 to 37, since the replica's loads
-cancel its offset in every decision and loop A's drain offset is 0.45 to 0.55 mV per side.
+The revised loop moves f0 at every corner. The window is now half a clock period from rb_timer,
+C_int carries the nodes' own shares of cmim, MOS and fixed capacitance, and the replica is drawn,
+so the corners spread f0 from -1.18% (ss_hot) to +2.99% (ff_cold) in place of -4.79% to +3.98%.
+At tt the search lands on code 34 with Q 0.712. Over the five corners the search prints windows
+within -0.06% to +0.11% of half a period, a precharge error under 0.003 mV and a reference
+deviation under 0.006 mV 5 ns before the release, and a strobe margin of at least 14.5 ns at
+rb_cal's pins (ff_cold). The comparator's regeneration moves the frozen node by 19 to 31 mV after
+each decision is taken. rb_ota's compact routing and the drawn replica also move the drain loops'
+phase margins: 58.6 to 62.9 degrees for rb_ota alone and 58.6 to 63.2 degrees for rb_rep alone
+(`signoff run` of each, SIGNOFF PASS).
 
 ## Getting started
 
