@@ -580,8 +580,9 @@ the table). The 10 uA step is the nominal point of all three.
 The search lands on the static balance code at every step. The bias current moves the code and
 not f0, since vtune = idac R and gm both follow it. f0 follows the clock frequency, about 1.3%
 for each 1% within a code step, and the window is the clock's high phase, so f0 goes as 1/duty:
-each 1% of duty moves it by about 2.6%. The clock's duty must therefore stay within 50% +-0.5% to
-keep the whole ±6% line with mismatch, as the plan's budget says.
+each 1% of duty moved it by about 2.6% with that loop. The revised loop's window is half a period
+whatever the duty (the timer bench's rows); the whole search has not yet been swept in duty with
+it (`signoff/pending`, duty_skew_runs).
 
 `make sweep-load` runs the self-calibrated rejection at tt with 0.9 and 1.1 pF per side: 22.76 and
 23.14 dB (limit 20 dB; 22.95 dB at 1 pF in the CI run of this release), at code 34 in both.
