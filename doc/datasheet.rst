@@ -160,7 +160,10 @@ While ovr stays high, ready rises for the pin code three clock edges after the a
 Electrical characteristics
 --------------------------
 
-Figures are from the CI run of the release unless a row names another run. Worst is the value
+The corner frequency, searched code, HD3 and rejection rows are from the cal bench of this
+revision's CI run (2026-12-26, commit 24ac71c), which had not finished its other benches when this
+was written; the other rows are from the previous release's CI run, whose window was the clock's
+high phase. Worst is the value
 closest to the limit over the five corners (or the mismatch samples), with its corner, and margin
 is its distance to the limit.
 
@@ -178,9 +181,9 @@ is its distance to the limit.
    * - Corner frequency error after the search
      - -3 dB point against 500 kHz
      - +-6%
-     - +0.25%
-     - -4.79% (ff_cold)
-     - 1.21%
+     - +0.27%
+     - +2.99% (ff_cold)
+     - 3.01%
      - extracted
    * - Corner frequency error, mismatch
      - 12 samples at tt, mean +-3 sigma
@@ -193,8 +196,8 @@ is its distance to the limit.
      - every corner
      - 2 to 61
      - 34
-     - 5 (ff_cold)
-     - 3 codes
+     - 8 (ff_cold)
+     - 6 codes
      - extracted
    * - Q
      - fitted to the response
@@ -214,15 +217,15 @@ is its distance to the limit.
      - 0.6 Vpp differential at 50 kHz
      - -44 dBc
      - -72.9 dBc
-     - -67.7 dBc (ss_cold)
-     - 23.7 dB
+     - -67.6 dBc (ss_cold)
+     - 23.6 dB
      - extracted
    * - Rejection
      - gain at 50 kHz less gain at 2 MHz
      - 20 dB
-     - 22.95 dB
-     - 22.23 dB (ss_hot)
-     - 2.23 dB
+     - 22.96 dB
+     - 22.44 dB (ff_hot)
+     - 2.44 dB
      - extracted
    * - Supply current, vdda
      - filtering, tt
@@ -352,7 +355,9 @@ Sensitivity
 -----------
 
 Each step below is one whole search and AC run at tt with the extracted rb_ota (``make
-sweep-ibias``, ``sweep-clock``, ``sweep-duty`` and ``sweep-load``, 2026-12-25). The balance
+sweep-ibias``, ``sweep-clock``, ``sweep-duty`` and ``sweep-load``, 2026-12-25), with the previous
+loop, whose window was the clock's high phase; the duty steps do not apply to the revised loop,
+whose windows the timer bench holds within 0.2% of half a period at 40% and 60% duty. The balance
 code is the highest code at which the comparator still says up with the core held at a pin code.
 
 .. list-table::
