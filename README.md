@@ -107,7 +107,9 @@ sign-off command of this workplace (`signoff help`). `.ci/run` checks that each 
 | `bash .ci/run` | installs what is missing, builds everything, runs the measurement tests, the logic bench, the layout rule check, `signoff run` of `signoff/rb_ota.toml`, `signoff/rb_rep.toml` and `signoff/biquad.toml` whole, prints `signoff/pending` (the same as `make check`), and last its wall time and CPU minutes |
 
 `make job` in a fresh clone with an empty HOME, on 8 cores, took 252 s (8.1 CPU minutes, the two
-benches running side by side) and ended with the same figures as the CI run of this release:
+benches running side by side) with the previous release's loop and ended with the figures of that
+release's CI run; it has not been timed with the revised loop, whose search costs about twice as
+much:
 
 ```
 code = 34
