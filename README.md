@@ -53,7 +53,7 @@ from 462 s to 175 s of CPU. `make search-agree` runs the tt search both ways.
 
 ## Results
 
-The rows f0, cal_code, hd3, job, noise and model, and the first seven mismatch samples, come from
+The rows f0, cal_code, hd3, job, noise and model, and ten of the twelve mismatch samples, come from
 the cal and search benches of this revision's CI run (`bash .ci/run` in a clean clone of commit
 24ac71c with an empty HOME, 2026-12-26), which had not finished its other benches when this was
 written; rb_ota and rb_rep ended SIGNOFF PASS in it. The other rows give the previous release's CI
@@ -65,7 +65,7 @@ every other block is its schematic.
 |---|---|---|---|---|---|---|---|
 | f0, cal.f0_err_pct (%) | ±6 (stretch ±3) | +0.27 (+0.25) | -0.42 (+2.30) | -1.18 (+3.98) | +2.99 (-4.79) | +1.98 (-0.87) | met, and the stretch too |
 | cal_code, cal.code | 2 to 61 | 34 (34) | 18 (19) | 55 (57) | 8 (5) | 46 (45) | met |
-| f0_mc, search.f0_err_pct, 12 samples | ±6 at 3 sigma | samples 1 to 7: -1.13 to +2.27; the other five had not run (previous release -3.44 to +3.19 at 3 sigma) | | | | | not yet judged |
+| f0_mc, search.f0_err_pct, 12 samples | ±6 at 3 sigma | samples 1 to 10: -1.13 to +2.27, mean +0.40, sigma 1.06 over those ten; two samples had not run (previous release -3.44 to +3.19 at 3 sigma) | | | | | not yet judged |
 | hd3, cal.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 (-72.9) | -67.6 (-67.7) | -74.3 (-74.4) | -69.6 (-69.2) | -75.8 (-75.6) | met |
 | enable, enable.t_settle_us (us), previous release | 15 | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 11.22 (11.22) | met |
 | vcm_search, enable.vcm_dev_mv (mV), previous release | 10 | 1.38 (1.38) | 1.08 (1.08) | 0.78 (0.77) | 1.79 (1.79) | 1.74 (1.74) | met |
