@@ -358,9 +358,10 @@ decision on a frozen node, C_int that tracks the nodes, rb_rep drawn with rb_ota
      - rb_timer: one ramp measures a whole period, a 1:1 stack of cmim units holds half of it, and
        the same ramp times every window from V0 to V0 + V_T/2 on one comparator, from rising edges
        only.
-     - Rows timer_window (every corner) and timer_duty (40% and 60% at tt) on the ``timer`` bench;
-       the search prints window_err_pct at every corner (``cal``); ``make sweep-duty`` and ``make
-       skew`` for the whole search (README, Runs outside CI).
+     - Rows timer_window (every corner) and timer_duty (40% and 60% at tt) on the ``timer`` bench
+       (schematic, run on 2026-12-26: -0.069% to +0.097%); the search prints window_err_pct at
+       every corner (``cal``, extracted rb_ota and rb_rep). ``make sweep-duty`` and ``make skew``
+       for the whole search have not produced figures with this loop (``signoff/pending``).
    * - R10
      - C_sc is cmim alone while the nodes are about two thirds cmim, so the cap corners move f0 by
        +3.0 to +3.1% at ss and -3.5 to -3.7% at ff.
@@ -368,8 +369,10 @@ decision on a frozen node, C_int that tracks the nodes, rb_rep drawn with rb_ota
      - C_int per side of cmim, an NMOS gate in inversion and a fixed part in the shares of
        sqrt(C1e C2e), measured by the ``node_kinds`` bench with the replica and comparator on the
        node.
-     - ``node_kinds``: the cap corners move the balance against f0 by +0.04% (wcs) and -0.04%
-       (bcs); ``cal`` at five corners (README).
+     - ``node_kinds`` at tt, with the extracted first routing of rb_ota, the schematic replica and
+       C_int as first sized: the cap corners move the balance against f0 by +0.04% (wcs) and
+       -0.04% (bcs). ``cal`` at five corners on the extracted rb_ota and rb_rep, in this
+       revision's CI run (README). ``make crossings`` has not run with this loop.
    * - R11
      - The window opens eight slow stages after R while the comparator samples two stages after
        F, with the replica still integrating.
