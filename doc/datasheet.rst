@@ -160,10 +160,11 @@ While ovr stays high, ready rises for the pin code three clock edges after the a
 Electrical characteristics
 --------------------------
 
-The corner frequency, searched code, HD3 and rejection rows are from the cal bench of this
+The corner frequency, searched code, HD3, rejection and model rows are from the cal bench of this
 revision's CI run (2026-12-26, commit 24ac71c), which had not finished its other benches when this
-was written; the other rows are from the previous release's CI run, whose window was the clock's
-high phase. Worst is the value
+was written. The vcm row passed at every corner in the CI run that landed commit 5ef18ac (this
+revision's circuit), whose figures are not on record, so it gives none. The other rows are from the
+previous release's CI run, whose window was the clock's high phase. Worst is the value
 closest to the limit over the five corners (or the mismatch samples), with its corner, and margin
 is its distance to the limit.
 
@@ -272,16 +273,16 @@ is its distance to the limit.
    * - vcm during the search
      - largest deviation
      - 10 mV
-     - 1.38 mV
-     - 1.79 mV (ff_cold)
-     - 8.2 mV
+     - not on record
+     -
+     -
      - extracted
    * - Model against transistors
      - calibrated f0, model over transistors
      - +-3%
-     - -0.12%
-     - -0.19% (ff_hot)
-     - 2.81%
+     - -0.05%
+     - -2.74% (ff_hot)
+     - 0.26%
      - model
 
 Timing
@@ -451,48 +452,44 @@ Real-number model
 A real-number SystemVerilog model (``rtl/rb_biquad_model.sv``) describes the DAC, the
 transconductors, the filter, the replica and the comparator. Its parameters come from block runs
 of the transistor circuit at the same corner, and rb_cal itself runs its search. The bench
-``cal`` of the CI run compares its calibrated corner frequency with the transistors' own search
-and AC run at every corner:
+``cal`` of this revision's CI run (2026-12-26, commit 24ac71c) compares its calibrated corner
+frequency with the transistors' own search and AC run at every corner. At ff_hot the model's
+search lands one code below the transistors' (45 against 46), 2.74% lower in f0, about one code
+step:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code, transistors
-     - f0, transistors
+     - f0 error, transistors
      - Code, model
-     - f0, model
      - Difference
    * - tt
      - 34
-     - 501.23 kHz
+     - +0.27%
      - 34
-     - 500.63 kHz
-     - -0.12%
+     - -0.05%
    * - ss_cold
-     - 19
-     - 511.49 kHz
-     - 19
-     - 510.80 kHz
-     - -0.14%
+     - 18
+     - -0.42%
+     - 18
+     - +0.04%
    * - ss_hot
-     - 57
-     - 519.92 kHz
-     - 57
-     - 519.31 kHz
-     - -0.12%
+     - 55
+     - -1.18%
+     - 55
+     - +0.03%
    * - ff_cold
-     - 5
-     - 476.04 kHz
-     - 5
-     - 475.54 kHz
-     - -0.11%
+     - 8
+     - +2.99%
+     - 8
+     - -0.14%
    * - ff_hot
+     - 46
+     - +1.98%
      - 45
-     - 495.63 kHz
-     - 45
-     - 494.69 kHz
-     - -0.19%
+     - -2.74%
 
 The model also runs what is too long for transistors. HD3 against amplitude at tt, at the
 searched code 34 (``make model-hd3``, model, 2026-12-25):

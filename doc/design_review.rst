@@ -422,6 +422,12 @@ decision on a frozen node, C_int that tracks the nodes, rb_rep drawn with rb_ota
        each phase starts and ends, with elapsed seconds, then the four figures.
      - ``make job`` in a fresh clone with an empty HOME: 252 s on 8 cores, code 34, 501.225 kHz,
        +0.245% and 10.99 us, the figures of the CI run (README).
+   * - R17
+     - The datasheet and README gave the previous loop's model agreement and vcm figures.
+     - wrong published figures
+     - Model rows from this revision's ``cal``; vcm's withdrawn until an enable run of this loop is
+       on record.
+     - README and datasheet.
 
 Review of the third plan
 ------------------------

@@ -56,10 +56,11 @@ from 462 s to 175 s of CPU. `make search-agree` runs the tt search both ways.
 The rows f0, cal_code, hd3, job, noise and model, and ten of the twelve mismatch samples, come from
 the cal and search benches of this revision's CI run (`bash .ci/run` in a clean clone of commit
 24ac71c with an empty HOME, 2026-12-26), which had not finished its other benches when this was
-written; rb_ota and rb_rep ended SIGNOFF PASS in it. The other rows give the previous release's CI
-run, whose loop timed its window from the clock's high phase, and are marked so. The previous
-release's figures are in parentheses. rb_ota and rb_rep are their extracted layouts in every bench;
-every other block is its schematic.
+written; rb_ota and rb_rep ended SIGNOFF PASS in it. Row vcm_search passed at every corner in the
+CI run that landed commit 5ef18ac (this revision's circuit), whose figures are not on record, so it
+gives none. The other rows give the previous release's CI run, whose loop timed its window from the
+clock's high phase, and are marked so. The previous release's figures are in parentheses. rb_ota
+and rb_rep are their extracted layouts in every bench; every other block is its schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +69,7 @@ every other block is its schematic.
 | f0_mc, search.f0_err_pct, 12 samples | ±6 at 3 sigma | samples 1 to 10: -1.13 to +2.27, mean +0.40, sigma 1.06 over those ten; two samples had not run (previous release -3.44 to +3.19 at 3 sigma) | | | | | not yet judged |
 | hd3, cal.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 (-72.9) | -67.6 (-67.7) | -74.3 (-74.4) | -69.6 (-69.2) | -75.8 (-75.6) | met |
 | enable, enable.t_settle_us (us), previous release | 15 | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 11.22 (11.22) | met |
-| vcm_search, enable.vcm_dev_mv (mV), previous release | 10 | 1.38 (1.38) | 1.08 (1.08) | 0.78 (0.77) | 1.79 (1.79) | 1.74 (1.74) | met |
+| vcm_search, enable.vcm_dev_mv (mV) | 10 | no figure on record | | | | | met (passed in the CI run that landed commit 5ef18ac) |
 | wake, wake.t_settle_us (us), previous release | 5 | 3.79 (3.80) | 3.62 (3.60) | 3.15 (3.13) | 3.94 (3.94) | 3.64 (3.65) | met |
 | startup, startup.t_settle_us (us), previous release | 15 | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.73 (10.74) | met |
 | supply, supply.idd_ua (uA), previous release | 330 | 228.8 (228.9) | | | | | met |
@@ -345,17 +346,19 @@ reached code, `cal` runs the model's search and filter and prints `model_f0_diff
 model's calibrated f0 over the transistors'. Every figure that the model prints starts with
 `model_`. The bench `model_blocks` runs the block runs alone, for the model's sweeps.
 
-From the CI run of this release (extracted rb_ota, every other block its schematic). The model
-lands on the transistors' code at every corner, and the filter part of the model is within 0.19%
-of the transistors' AC run:
+From the cal bench of this revision's CI run (a clean clone of commit 24ac71c, 2026-12-26; rb_ota
+and rb_rep extracted, every other block its schematic). The model's search lands on the
+transistors' code at four corners, where its f0 is within 0.14% of theirs; at ff_hot it lands one
+code below the transistors' (45 against 46), so its f0 is 2.74% lower, about one code step. The
+parameters fitted in these runs (t_win, tau_gm, gm_ratio and the replica's fit) are not on record.
 
-| corner | code, transistors | f0 (kHz), transistors | code, model | f0 (kHz), model | f0_diff_pct | t_win (ns) | tau_gm (ns) | gm_ratio | replica fit (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 34 | 501.23 | 34 | 500.63 | -0.12 | 502.3 | 12.9 | 0.990 | 0.04 |
-| ss_cold | 19 | 511.49 | 19 | 510.80 | -0.14 | 503.4 | 11.7 | 0.999 | 0.04 |
-| ss_hot | 57 | 519.92 | 57 | 519.31 | -0.12 | 490.6 | 10.8 | 0.992 | 0.04 |
-| ff_cold | 5 | 476.04 | 5 | 475.54 | -0.11 | 512.4 | 15.0 | 0.988 | 0.02 |
-| ff_hot | 45 | 495.63 | 45 | 494.69 | -0.19 | 494.6 | 14.1 | 0.997 | 0.03 |
+| corner | code, transistors | f0_err_pct, transistors | code, model | model_f0_diff_pct |
+|---|---|---|---|---|
+| tt | 34 | +0.27 | 34 | -0.05 |
+| ss_cold | 18 | -0.42 | 18 | +0.04 |
+| ss_hot | 55 | -1.18 | 55 | +0.03 |
+| ff_cold | 8 | +2.99 | 8 | -0.14 |
+| ff_hot | 46 | +1.98 | 45 | -2.74 |
 
 The model's block runs add about two minutes to `cal` at tt (130 s in the CI run). One planted slip,
 `tests/faults/idac_unit_on_ref_rail.patch`, draws the source of one idac unit on the top of the
