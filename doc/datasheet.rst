@@ -162,11 +162,10 @@ Electrical characteristics
 
 The corner frequency, searched code, HD3, rejection and model rows are from the cal bench of this
 revision's CI run (2026-12-26, commit 24ac71c), which had not finished its other benches when this
-was written. The vcm row passed at every corner in the CI run that landed commit 5ef18ac (this
-revision's circuit), whose figures are not on record, so it gives none. The other rows are from the
-previous release's CI run, whose window was the clock's high phase. Worst is the value
-closest to the limit over the five corners (or the mismatch samples), with its corner, and margin
-is its distance to the limit.
+was written. The vcm row is from the enable bench of the CI run of commit d824e69 (2026-12-26),
+whose circuit is the same. The other rows are from the previous release's CI run, whose window was
+the clock's high phase. Worst is the value closest to the limit over the five corners (or the
+mismatch samples), with its corner, and margin is its distance to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -273,9 +272,9 @@ is its distance to the limit.
    * - vcm during the search
      - largest deviation
      - 10 mV
-     - not on record
-     -
-     -
+     - 2.93 mV
+     - 3.85 mV (ff_cold)
+     - 6.15 mV
      - extracted
    * - Model against transistors
      - calibrated f0, model over transistors

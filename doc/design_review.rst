@@ -425,9 +425,8 @@ decision on a frozen node, C_int that tracks the nodes, rb_rep drawn with rb_ota
    * - R17
      - The datasheet and README gave the previous loop's model agreement and vcm figures.
      - wrong published figures
-     - Model rows from this revision's ``cal``; vcm's withdrawn until an enable run of this loop is
-       on record.
-     - README and datasheet.
+     - Both from this revision's CI runs.
+     - ``cal`` and ``enable`` benches (README, datasheet).
 
 Review of the third plan
 ------------------------

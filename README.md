@@ -56,9 +56,9 @@ from 462 s to 175 s of CPU. `make search-agree` runs the tt search both ways.
 The rows f0, cal_code, hd3, job, noise and model, and ten of the twelve mismatch samples, come from
 the cal and search benches of this revision's CI run (`bash .ci/run` in a clean clone of commit
 24ac71c with an empty HOME, 2026-12-26), which had not finished its other benches when this was
-written; rb_ota and rb_rep ended SIGNOFF PASS in it. Row vcm_search passed at every corner in the
-CI run that landed commit 5ef18ac (this revision's circuit), whose figures are not on record, so it
-gives none. The other rows give the previous release's CI run, whose loop timed its window from the
+written; rb_ota and rb_rep ended SIGNOFF PASS in it. Row vcm_search comes from the enable bench of
+the CI run of commit d824e69 (the same circuit, `bash .ci/run` in a clean clone with an empty HOME,
+2026-12-26). The other rows give the previous release's CI run, whose loop timed its window from the
 clock's high phase, and are marked so. The previous release's figures are in parentheses. rb_ota
 and rb_rep are their extracted layouts in every bench; every other block is its schematic.
 
@@ -69,7 +69,7 @@ and rb_rep are their extracted layouts in every bench; every other block is its 
 | f0_mc, search.f0_err_pct, 12 samples | ±6 at 3 sigma | samples 1 to 10: -1.13 to +2.27, mean +0.40, sigma 1.06 over those ten; two samples had not run (previous release -3.44 to +3.19 at 3 sigma) | | | | | not yet judged |
 | hd3, cal.hd3_dbc (dBc) | -44 (stretch -50) | -72.9 (-72.9) | -67.6 (-67.7) | -74.3 (-74.4) | -69.6 (-69.2) | -75.8 (-75.6) | met |
 | enable, enable.t_settle_us (us), previous release | 15 | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 10.99 (10.99) | 11.22 (11.22) | met |
-| vcm_search, enable.vcm_dev_mv (mV) | 10 | no figure on record | | | | | met (passed in the CI run that landed commit 5ef18ac) |
+| vcm_search, enable.vcm_dev_mv (mV) | 10 | 2.93 (1.38) | 2.37 (1.08) | 2.25 (0.78) | 3.85 (1.79) | 3.70 (1.74) | met |
 | wake, wake.t_settle_us (us), previous release | 5 | 3.79 (3.80) | 3.62 (3.60) | 3.15 (3.13) | 3.94 (3.94) | 3.64 (3.65) | met |
 | startup, startup.t_settle_us (us), previous release | 15 | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.50 (10.50) | 10.73 (10.74) | met |
 | supply, supply.idd_ua (uA), previous release | 330 | 228.8 (228.9) | | | | | met |
@@ -346,19 +346,19 @@ reached code, `cal` runs the model's search and filter and prints `model_f0_diff
 model's calibrated f0 over the transistors'. Every figure that the model prints starts with
 `model_`. The bench `model_blocks` runs the block runs alone, for the model's sweeps.
 
-From the cal bench of this revision's CI run (a clean clone of commit 24ac71c, 2026-12-26; rb_ota
-and rb_rep extracted, every other block its schematic). The model's search lands on the
-transistors' code at four corners, where its f0 is within 0.14% of theirs; at ff_hot it lands one
-code below the transistors' (45 against 46), so its f0 is 2.74% lower, about one code step. The
-parameters fitted in these runs (t_win, tau_gm, gm_ratio and the replica's fit) are not on record.
+From the cal bench of the CI run of commit d824e69 (the same circuit as 24ac71c, whose cal bench
+gave the same codes and, to two decimals, the same figures; rb_ota and rb_rep extracted, every
+other block its schematic). The model's search lands on the transistors' code at four corners, where its f0 is
+within 0.14% of theirs; at ff_hot it lands one code below the transistors' (45 against 46), so its
+f0 is 2.74% lower, about one code step.
 
-| corner | code, transistors | f0_err_pct, transistors | code, model | model_f0_diff_pct |
-|---|---|---|---|---|
-| tt | 34 | +0.27 | 34 | -0.05 |
-| ss_cold | 18 | -0.42 | 18 | +0.04 |
-| ss_hot | 55 | -1.18 | 55 | +0.03 |
-| ff_cold | 8 | +2.99 | 8 | -0.14 |
-| ff_hot | 46 | +1.98 | 45 | -2.74 |
+| corner | code, transistors | f0 (kHz), transistors | code, model | f0 (kHz), model | f0_diff_pct | t_win (ns) | tau_gm (ns) | gm_ratio | replica fit (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 34 | 501.33 | 34 | 501.08 | -0.05 | 449.6 | 11.9 | 0.989 | 0.60 |
+| ss_cold | 18 | 497.92 | 18 | 498.10 | +0.04 | 450.3 | 11.0 | 0.997 | 0.40 |
+| ss_hot | 55 | 494.10 | 55 | 494.26 | +0.03 | 451.3 | 10.9 | 0.989 | 1.07 |
+| ff_cold | 8 | 514.96 | 8 | 514.25 | -0.14 | 438.5 | 12.8 | 0.991 | 0.66 |
+| ff_hot | 46 | 509.91 | 45 | 495.95 | -2.74 | 447.5 | 12.9 | 0.998 | 1.51 |
 
 The model's block runs add about two minutes to `cal` at tt (130 s in the CI run). One planted slip,
 `tests/faults/idac_unit_on_ref_rail.patch`, draws the source of one idac unit on the top of the
