@@ -348,9 +348,9 @@ model's calibrated f0 over the transistors'. Every figure that the model prints 
 
 From the cal bench of the CI run of commit d824e69 (the same circuit as 24ac71c, whose cal bench
 gave the same codes and, to two decimals, the same figures; rb_ota and rb_rep extracted, every
-other block its schematic). The model's search lands on the transistors' code at four corners, where its f0 is
-within 0.14% of theirs; at ff_hot it lands one code below the transistors' (45 against 46), so its
-f0 is 2.74% lower, about one code step.
+other block its schematic). The model's search lands on the transistors' code at four corners,
+where its f0 is within 0.14% of theirs; at ff_hot it lands one code below the transistors' (45
+against 46), so its f0 is 2.74% lower, about one code step.
 
 | corner | code, transistors | f0 (kHz), transistors | code, model | f0 (kHz), model | f0_diff_pct | t_win (ns) | tau_gm (ns) | gm_ratio | replica fit (mV) |
 |---|---|---|---|---|---|---|---|---|---|
